@@ -1,0 +1,274 @@
+# =============================================================================
+# test_post.py : bench figures from synthetic run folders
+# =============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from vasel import post
+from vasel.measure import MeasurementError
+
+PERIOD = post.PERIOD
+
+
+def write_vectors(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_deck(folder, params):
+    lines = ["* synthetic deck"] + [f".param {name}={value}" for name, value in params.items()]
+    (folder / "run.sp").write_text("\n".join(lines) + "\n.end\n")
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return found
+
+
+def steps(t, levels):
+    """Piecewise-constant differential output: (end time, level) pairs."""
+    v = np.zeros_like(t)
+    start = 0.0
+    for end, level in levels:
+        v[(t >= start) & (t < end)] = level
+        start = end
+    v[t >= start] = levels[-1][1]
+    return v
+
+
+# -----------------------------------------------------------------------------
+# Deck parameters
+# -----------------------------------------------------------------------------
+
+def test_spice_numbers():
+    assert post.spice_number("24.3m") == pytest.approx(0.0243)
+    assert post.spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert post.spice_number("2u") == pytest.approx(2e-6)
+    assert post.spice_number("-3e-3") == pytest.approx(-3e-3)
+    with pytest.raises(MeasurementError):
+        post.spice_number("abc")
+
+
+def test_deck_params_skip_expressions(tmp_path):
+    (tmp_path / "run.sp").write_text("* t\n.param a=1m b={a*2} c = 5k\n.PARAM d=2\n")
+    assert post.deck_params(tmp_path / "run.sp") == {"a": 1e-3, "c": 5e3, "d": 2.0}
+    with pytest.raises(MeasurementError):
+        post.need({"a": 1}, "a", "b")
+
+
+# -----------------------------------------------------------------------------
+# func
+# -----------------------------------------------------------------------------
+
+FUNC_PARAMS = {"fs80": "24.3m", "fs16": "60m", "t_window": "50u", "t_pos80": "0.4m",
+               "t_neg80": "0.8m", "t_range": "0.8m", "t_pos16": "1.6m", "t_neg16": "2m"}
+
+
+def func_folder(tmp_path, gain80=80.0, gain16=16.0, ripple=0.0):
+    t = np.linspace(0, 2e-3, 40001)
+    levels = [(0.4e-3, gain80 * 0.0243), (0.8e-3, -gain80 * 0.0243), (1.2e-3, -gain16 * 0.0243),
+              (1.6e-3, gain16 * 0.06), (2.1e-3, -gain16 * 0.06)]
+    v = steps(t, levels) + ripple * np.cos(2 * np.pi * post.FCH * t)
+    write_vectors(tmp_path / "func.txt", {"time": t, "v(outp)": 1.65 + v / 2, "v(outn)": 1.65 - v / 2})
+    write_deck(tmp_path, FUNC_PARAMS)
+    return tmp_path
+
+
+def test_func_exact_gain(tmp_path, capsys):
+    post.func(func_folder(tmp_path, ripple=1e-3))
+    found = figures(capsys)
+    assert found["fs_error_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert found["ripple_after_range_uv"] == pytest.approx(1000.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("gains, expected", [((81.0, 16.0), 1.25), ((80.0, 15.6), 2.5)])
+def test_func_reports_the_worse_range(tmp_path, capsys, gains, expected):
+    post.func(func_folder(tmp_path, *gains))
+    assert figures(capsys)["fs_error_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_func_missing_waveform(tmp_path):
+    write_deck(tmp_path, FUNC_PARAMS)
+    with pytest.raises(MeasurementError):
+        post.func(tmp_path)
+
+
+def test_func_missing_param(tmp_path):
+    func_folder(tmp_path)
+    write_deck(tmp_path, {name: value for name, value in FUNC_PARAMS.items() if name != "t_neg16"})
+    with pytest.raises(MeasurementError):
+        post.func(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# ripple
+# -----------------------------------------------------------------------------
+
+RIPPLE_PARAMS = {"t_window": "100u", "t_off80": "0.4m", "t_on80": "1m", "t_off16": "1.4m", "t_on16": "2m"}
+
+
+def ripple_folder(tmp_path, amplitudes, offset_uv=30.0):
+    t = np.linspace(0, 2e-3, 80001)
+    ends = [0.4e-3, 1e-3, 1.4e-3, 2.0001e-3]
+    gains = [80, 80, 16, 16]
+    v = np.zeros_like(t)
+    start = 0.0
+    for end, amplitude, gain in zip(ends, amplitudes, gains):
+        part = (t >= start) & (t < end)
+        v[part] = gain * offset_uv * 1e-6 + amplitude * np.sin(2 * np.pi * post.FCH * t[part])
+        start = end
+    write_vectors(tmp_path / "ripple.txt", {"time": t, "v(outp)": 1.65 + v / 2, "v(outn)": 1.65 - v / 2})
+    write_deck(tmp_path, RIPPLE_PARAMS)
+    return tmp_path
+
+
+@pytest.mark.parametrize("amplitudes, expected", [
+    ((10e-3, 20e-6, 10e-3, 100e-6), 40.0),
+    ((10e-3, 100e-6, 10e-3, 20e-6), 40.0),
+])
+def test_ripple_reduction_worse_range_in_both_orders(tmp_path, capsys, amplitudes, expected):
+    post.ripple(ripple_folder(tmp_path, amplitudes))
+    found = figures(capsys)
+    assert found["reduction_db"] == pytest.approx(expected, abs=0.05)
+    assert found["offset_uv"] == pytest.approx(30.0, rel=1e-3)
+
+
+def test_ripple_resolves_20_microvolts(tmp_path, capsys):
+    post.ripple(ripple_folder(tmp_path, (2e-3, 20e-6, 2e-3, 20e-6)))
+    found = figures(capsys)
+    assert found["ripple_on80_uv"] == pytest.approx(20.0, rel=2e-3)
+    assert found["reduction_db"] == pytest.approx(40.0, abs=0.05)
+
+
+def test_ripple_offset_sign_is_magnitude(tmp_path, capsys):
+    post.ripple(ripple_folder(tmp_path, (1e-3, 1e-5, 1e-3, 1e-5), offset_uv=-12.0))
+    found = figures(capsys)
+    assert found["offset80_uv"] == pytest.approx(-12.0, rel=1e-3)
+    assert found["offset_uv"] == pytest.approx(12.0, rel=1e-3)
+
+
+def test_ripple_garbled_file(tmp_path):
+    ripple_folder(tmp_path, (1e-3, 1e-5, 1e-3, 1e-5))
+    text = (tmp_path / "ripple.txt").read_text().splitlines()
+    text[100] = text[100][:20]
+    (tmp_path / "ripple.txt").write_text("\n".join(text))
+    with pytest.raises(MeasurementError):
+        post.ripple(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Loop gains
+# -----------------------------------------------------------------------------
+
+def test_loop_gain_file(tmp_path, capsys):
+    frequency = np.logspace(0, 8, 401)
+    s = 2j * np.pi * frequency
+    loop = 1e5 / (1 + s / (2 * np.pi * 10)) / (1 + s / (2 * np.pi * 1e7))
+    write_vectors(tmp_path / "loop.txt", {"frequency": frequency, "tr": loop.real, "ti": loop.imag})
+    post.loop_gain(tmp_path, "loop")
+    found = figures(capsys)
+    # Crossover near 1 MHz, with the second pole at ten times that.
+    assert found["crossover_khz"] == pytest.approx(995, rel=0.02)
+    assert found["pm_deg"] == pytest.approx(90 - math.degrees(math.atan(0.0995)), abs=0.3)
+    assert found["dc_gain_db"] == pytest.approx(100 - 10 * math.log10(1.01), abs=0.001)
+
+
+def test_two_point_margin_of_integrator():
+    # An integrator with an extra pole: T = wu / s / (1 + s / wp)
+    def loop(f, fu=2e3, fp=20e3):
+        s = 2j * np.pi * f
+        return (2 * np.pi * fu) / s / (1 + s / (2 * np.pi * fp))
+    margin, crossover = post.two_point_margin((1e3, 4e3), (loop(1e3), loop(4e3)))
+    assert crossover == pytest.approx(1.99e3, rel=0.1)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(0.1)), abs=3)
+
+
+def rrl_folder(tmp_path, crossovers):
+    # Returned current of a loop T = wu / s (1 + s / wp) for each range's window.
+    amplitude, f_low, f_high = 20e-9, 1.25e3, 3.75e3
+    t = np.linspace(0, 2.6e-3, 52001)
+    returned = np.zeros_like(t)
+    windows = [(0.45e-3, 1.25e-3), (1.8e-3, 2.6001e-3)]
+    for (start, end), crossover in zip(windows, crossovers):
+        part = (t >= start) & (t < end)
+        for frequency in (f_low, f_high):
+            s = 2j * np.pi * frequency
+            loop = 2 * np.pi * crossover / s / (1 + s / (2 * np.pi * 40e3))
+            phasor = -loop / (1 + loop) * amplitude * np.exp(-0.5j * np.pi)
+            returned[part] += abs(phasor) * np.cos(2 * np.pi * frequency * t[part] + np.angle(phasor))
+    write_vectors(tmp_path / "rrl_loop.txt", {"time": t, "i_gm4": returned})
+    write_deck(tmp_path, {"i_tone": "20n", "f_low": "1.25k", "f_high": "3.75k", "t_window": "0.8m",
+                          "t_end80": "1.25m", "t_end16": "2.6m"})
+    return tmp_path
+
+
+@pytest.mark.parametrize("crossovers", [(2.0e3, 3.0e3), (3.0e3, 2.0e3)])
+def test_rrl_loop_worse_range_in_both_orders(tmp_path, capsys, crossovers):
+    post.rrl_loop(rrl_folder(tmp_path, crossovers))
+    found = figures(capsys)
+    # The extra pole at 40 kHz takes atan(fc / 40 kHz) from 90 degrees.
+    assert found["pm_deg"] == pytest.approx(90 - math.degrees(math.atan(3.0 / 40)), abs=2.0)
+    assert min(found["crossover80_khz"], found["crossover16_khz"]) == pytest.approx(2.0, rel=0.1)
+
+
+def test_rrl_loop_sign_error_is_not_a_margin(tmp_path, capsys):
+    folder = rrl_folder(tmp_path, (2.0e3, 2.0e3))
+    data = post.measure.read_vectors(folder / "rrl_loop.txt")
+    write_vectors(folder / "rrl_loop.txt", {"time": data["time"], "i_gm4": -data["i_gm4"]})
+    with pytest.raises(MeasurementError):
+        post.rrl_loop(folder)
+
+
+def test_two_point_margin_needs_bracket():
+    with pytest.raises(MeasurementError):
+        post.two_point_margin((1e3, 4e3), (0.5 + 0j, 0.2 + 0j))
+
+
+# -----------------------------------------------------------------------------
+# idle and startup
+# -----------------------------------------------------------------------------
+
+def test_idle_current(tmp_path, capsys):
+    t = np.linspace(0, 200e-6, 20001)
+    current = -(185e-6 + 40e-6 * np.sign(np.sin(2 * np.pi * post.FCH * t)))
+    write_vectors(tmp_path / "idle.txt", {"time": t, "i(vdd)": current})
+    write_deck(tmp_path, {"t_end": "200u", "t_window": "100u"})
+    post.idle(tmp_path)
+    assert figures(capsys)["idd_ua"] == pytest.approx(185.0, rel=2e-3)
+
+
+@pytest.mark.parametrize("taus, expected", [((2e-6, 8e-6), 8e-6), ((8e-6, 2e-6), 8e-6)])
+def test_startup_worse_ramp(tmp_path, capsys, taus, expected):
+    params = {}
+    for ramp, tau in zip(("fast", "slow"), taus):
+        ramp_end = 10e-6
+        t = np.linspace(0, 200e-6, 20001)
+        current = np.where(t < ramp_end, 0.0, 2e-6 * (1 - np.exp(-(t - ramp_end) / tau)))
+        write_vectors(tmp_path / f"startup_{ramp}.txt", {"time": t, "ibias": current})
+        params[f"t_ramp_{ramp}"] = "10u"
+    write_deck(tmp_path, params)
+    post.startup(tmp_path)
+    assert figures(capsys)["start_us"] == pytest.approx(expected * math.log(20) * 1e6, rel=0.01)
+
+
+def test_startup_dead_bias_fails(tmp_path):
+    t = np.linspace(0, 100e-6, 1001)
+    for ramp in ("fast", "slow"):
+        write_vectors(tmp_path / f"startup_{ramp}.txt", {"time": t, "ibias": np.zeros_like(t)})
+    write_deck(tmp_path, {"t_ramp_fast": "1u", "t_ramp_slow": "1m"})
+    with pytest.raises(MeasurementError):
+        post.startup(tmp_path)
+
+
+def test_main_reports_failure(tmp_path, capsys):
+    assert post.main(["idle", "--folder", str(tmp_path)]) == 1
+    assert "missing deck" in capsys.readouterr().err

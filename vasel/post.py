@@ -1,0 +1,231 @@
+# =============================================================================
+# post.py : figures of the amplifier benches from their runs
+# =============================================================================
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+from vasel import measure
+from vasel.measure import MeasurementError
+
+FCH = 40e3
+PERIOD = 1 / FCH
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+
+
+# -----------------------------------------------------------------------------
+# Run folder
+# -----------------------------------------------------------------------------
+
+def spice_number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise MeasurementError(f"'{text}' is not a SPICE number")
+    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def deck_params(path):
+    """Plain numeric .param values of a deck; expressions are left out."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"missing deck {path}")
+    params = {}
+    for line in path.read_text().splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+)(?=\s|$)", line[6:]):
+            try:
+                params[name.lower()] = spice_number(value)
+            except MeasurementError:
+                continue
+    return params
+
+
+def need(params, *names):
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise MeasurementError(f"deck lacks .param {', '.join(missing)}")
+    return [params[name] for name in names]
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return pathlib.Path(folder)
+
+
+def differential(data, plus="v(outp)", minus="v(outn)"):
+    for name in ("time", plus, minus):
+        if name not in data:
+            raise MeasurementError(f"waveform lacks {name}")
+    return data["time"], data[plus] - data[minus]
+
+
+def emit(name, value, digits=6):
+    if not math.isfinite(value):
+        raise MeasurementError(f"figure {name} is not finite")
+    print(f"{name} = {value:.{digits}g}")
+
+
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+
+def func(folder):
+    """Settled full-scale error in both ranges, and the ripple after the range change."""
+    params = deck_params(folder / "run.sp")
+    fs80, fs16, window = need(params, "fs80", "fs16", "t_window")
+    points = [("pos80", 80, fs80), ("neg80", 80, -fs80), ("pos16", 16, fs16), ("neg16", 16, -fs16)]
+    t, v = differential(measure.read_vectors(folder / "func.txt"))
+
+    errors = []
+    for name, gain, input_voltage in points:
+        (end,) = need(params, f"t_{name}")
+        settled = measure.period_mean(t, v, PERIOD, end - window, end)
+        expected = gain * input_voltage
+        error = abs(settled - expected) / abs(expected) * 100
+        print(f"point {name}: {settled:.6f} V against {expected:.6f} V, {error:.3f} %")
+        errors.append(error)
+    emit("fs_error_pct", measure.worst(errors, "max"))
+
+    (change,) = need(params, "t_range")
+    start = change + 0.5e-3
+    amplitude, _ = measure.tone(t, v, FCH, start, start + 4 * PERIOD)
+    emit("ripple_after_range_uv", amplitude * 1e6)
+
+
+def ripple(folder):
+    """Input-referred offset with the RRL on, and the ripple reduction, worse of the two ranges."""
+    params = deck_params(folder / "run.sp")
+    (window,) = need(params, "t_window")
+    t, v = differential(measure.read_vectors(folder / "ripple.txt"))
+
+    offsets, reductions = [], []
+    for gain in (80, 16):
+        off_end, on_end = need(params, f"t_off{gain}", f"t_on{gain}")
+        ripple_off, _ = measure.tone(t, v, FCH, off_end - window, off_end)
+        ripple_on, _ = measure.tone(t, v, FCH, on_end - window, on_end)
+        offset = measure.period_mean(t, v, PERIOD, on_end - window, on_end) / gain
+        emit(f"ripple_off{gain}_uv", ripple_off * 1e6)
+        emit(f"ripple_on{gain}_uv", ripple_on * 1e6)
+        emit(f"offset{gain}_uv", offset * 1e6)
+        offsets.append(abs(offset) * 1e6)
+        reductions.append(measure.reduction_db(ripple_off, ripple_on))
+    emit("offset_uv", measure.worst(offsets, "max"))
+    emit("reduction_db", measure.worst(reductions, "min"))
+
+
+def loop_gain(folder, name, rhp_poles=0):
+    """Phase margin of a loop gain written as frequency, real and imaginary part."""
+    data = measure.read_vectors(folder / f"{name}.txt")
+    for key in ("frequency", "tr", "ti"):
+        if key not in data:
+            raise MeasurementError(f"{name}.txt lacks {key}")
+    margin, crossover = measure.phase_margin(data["frequency"], data["tr"] + 1j * data["ti"], rhp_poles)
+    emit("pm_deg", margin)
+    emit("crossover_khz", crossover / 1e3)
+    emit("dc_gain_db", 20 * math.log10(abs(data["tr"][0] + 1j * data["ti"][0])))
+
+
+def rrl_loop(folder):
+    """RRL loop gain at two injected tones in each range, phase margin at the interpolated crossover."""
+    params = deck_params(folder / "run.sp")
+    f_low, f_high, amplitude, window = need(params, "f_low", "f_high", "i_tone", "t_window")
+    data = measure.read_vectors(folder / "rrl_loop.txt")
+    if "time" not in data or "i_gm4" not in data:
+        raise MeasurementError("rrl_loop.txt lacks time or i_gm4")
+
+    margins = []
+    for gain in (80, 16):
+        (end,) = need(params, f"t_end{gain}")
+        loop = []
+        for frequency in (f_low, f_high):
+            returned, phase = measure.tone(data["time"], data["i_gm4"], frequency, end - window, end)
+            returned_phasor = returned * np.exp(1j * phase)
+            injected = amplitude * np.exp(-1j * np.pi / 2)
+            loop.append(-returned_phasor / (injected + returned_phasor))
+        margin, crossover = two_point_margin((f_low, f_high), loop)
+        emit(f"pm{gain}_deg", margin)
+        emit(f"crossover{gain}_khz", crossover / 1e3)
+        margins.append(margin)
+    emit("pm_deg", measure.worst(margins, "min"))
+
+
+def two_point_margin(frequencies, loop):
+    """Crossover and phase margin interpolated in log frequency between two loop-gain points."""
+    (f1, f2), (t1, t2) = frequencies, loop
+    m1, m2 = abs(t1), abs(t2)
+    if not (m1 > 1 > m2):
+        raise MeasurementError(f"loop gain {m1:.3g} at {f1:g} Hz and {m2:.3g} at {f2:g} Hz "
+                               "do not bracket the crossover")
+    p1 = math.degrees(np.angle(t1))
+    p2 = p1 + ((math.degrees(np.angle(t2)) - p1 + 180) % 360 - 180)
+    share = math.log10(m1) / (math.log10(m1) - math.log10(m2))
+    crossover = 10 ** (math.log10(f1) + share * math.log10(f2 / f1))
+    return 180 + p1 + share * (p2 - p1), crossover
+
+
+def idle(folder):
+    params = deck_params(folder / "run.sp")
+    end, window = need(params, "t_end", "t_window")
+    data = measure.read_vectors(folder / "idle.txt")
+    if "i(vdd)" not in data:
+        raise MeasurementError("idle.txt lacks i(vdd)")
+    emit("idd_ua", -measure.period_mean(data["time"], data["i(vdd)"], PERIOD, end - window, end) * 1e6)
+
+
+def startup(folder):
+    """Time from AVDD at its final value to the bias current within 5% of its own final value."""
+    params = deck_params(folder / "run.sp")
+    times = []
+    for ramp in ("fast", "slow"):
+        (ramp_end,) = need(params, f"t_ramp_{ramp}")
+        data = measure.read_vectors(folder / f"startup_{ramp}.txt")
+        if "time" not in data or "ibias" not in data:
+            raise MeasurementError(f"startup_{ramp}.txt lacks time or ibias")
+        t, current = data["time"], np.abs(data["ibias"])
+        tail = t >= t[-1] - 10e-6
+        final = float(current[tail].mean())
+        if final <= 0:
+            raise MeasurementError(f"bias current is zero at the end of the {ramp} ramp")
+        settled = measure.settle_time(t, current, final, 0.05 * final, ramp_end)
+        emit(f"start_{ramp}_us", (settled - ramp_end) * 1e6)
+        times.append((settled - ramp_end) * 1e6)
+    emit("start_us", measure.worst(times, "max"))
+
+
+BENCHES = {
+    "func": func, "ripple": ripple, "idle": idle, "startup": startup, "rrl_loop": rrl_loop,
+    "loop": lambda folder: loop_gain(folder, "loop"),
+    # With CMC held, the output common mode drifts away slowly through the Gm2 taps,
+    # so the common-mode loop gain has one open-loop pole in the right half plane.
+    "cmfb": lambda folder: loop_gain(folder, "cmfb", rhp_poles=1),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of an amplifier bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    try:
+        folder = pathlib.Path(arguments.folder) if arguments.folder else run_folder()
+        BENCHES[arguments.bench](folder)
+    except MeasurementError as error:
+        print(f"post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
