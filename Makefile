@@ -53,7 +53,7 @@ sim: setup
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: pytest signoff pending
+test: pytest pending signoff
 
 pytest: setup gmid
 	python3 -m pytest -q tests

@@ -34,8 +34,8 @@ VT0   T0_S 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(outp) v(outn)
+save v(outp) v(outn) v(xh.xdut.xcore.p1)
 tran 20n 2.1m 0 50n
-wrdata func.txt v(outp) v(outn)
+wrdata func.txt v(outp) v(outn) v(xh.xdut.xcore.p1)
 .endc
 .end

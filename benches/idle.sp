@@ -24,8 +24,8 @@ VT0   T0_S 0 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save i(vdd)
+save i(vdd) v(xh.xdut.xcore.p1)
 tran 20n 300u 0 50n
-wrdata idle.txt i(vdd)
+wrdata idle.txt i(vdd) v(xh.xdut.xcore.p1)
 .endc
 .end

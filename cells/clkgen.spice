@@ -29,10 +29,10 @@ XMPB Y   B AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4
 * the delay within about 25% over the corners, better than a chain of
 * inverters, and the high resistance keeps the load on the driving gate small.
 .subckt clkgen_delay A Y AVDD AVSS lr=200
-XR  A rc AVSS sky130_fd_pr__res_high_po W=0.69 L={lr}
-XC  rc AVSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-XI1 rc mid AVDD AVSS clkgen_inv wn=1 wp=2
-XI2 mid Y  AVDD AVSS clkgen_inv wn=1 wp=2
+XR A rc AVSS sky130_fd_pr__res_high_po W=0.69 L={lr}
+XC rc AVSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XI1 rc  mid AVDD AVSS clkgen_inv wn=1 wp=2
+XI2 mid Y   AVDD AVSS clkgen_inv wn=1 wp=2
 .ends clkgen_delay
 
 * -----------------------------------------------------------------------------
@@ -43,12 +43,12 @@ XI2 mid Y  AVDD AVSS clkgen_inv wn=1 wp=2
 + Q1 Q1B Q2 Q2B SEL80 SEL16 T0 T0B T1 T1B T2 T2B T3 T3B EN ENB
 
 * CLK Schmitt trigger
-XMN1 clkx  CLK   AVSS  AVSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2 clkin CLK   clkx  AVSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN3 AVDD  clkin clkx  AVSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP1 clky  CLK   AVDD  AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2 clkin CLK   clky  AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP3 AVSS  clkin clky  AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 clkx  CLK   AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2 clkin CLK   clkx AVSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN3 AVDD  clkin clkx AVSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1 clky  CLK   AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP2 clkin CLK   clky AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3 AVSS  clkin clky AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * -----------------------------------------------------------------------------
 * Divide by two
@@ -56,35 +56,40 @@ XMP3 AVSS  clkin clky  AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.
 
 * Master and slave enables never overlap. Each waits for an RC-delayed copy
 * of the other, which leaves a gap of about 15 ns.
-XICK  clkin    clkbuf    AVDD AVSS clkgen_inv wn=1 wp=2
-XNS   clkin    mlate     slavenor  AVDD AVSS clkgen_nor2
-XNM   clkbuf   slate     masternor AVDD AVSS clkgen_nor2
-XIMB  masternor masteroff AVDD AVSS clkgen_inv wn=1 wp=2
-XIMC  masteroff masteron  AVDD AVSS clkgen_inv wn=1 wp=2
-XISB  slavenor  slaveoff  AVDD AVSS clkgen_inv wn=1 wp=2
-XISC  slaveoff  slaveon   AVDD AVSS clkgen_inv wn=1 wp=2
-XLM   masteron  mlate     AVDD AVSS clkgen_delay lr=200
-XLS   slaveon   slate     AVDD AVSS clkgen_delay lr=200
+XICK clkin clkbuf AVDD AVSS clkgen_inv wn=1 wp=2
+
+XNS  clkin  mlate slavenor  AVDD AVSS clkgen_nor2
+XNM  clkbuf slate masternor AVDD AVSS clkgen_nor2
+
+XIMB masternor masteroff AVDD AVSS clkgen_inv wn=1 wp=2
+XIMC masteroff masteron  AVDD AVSS clkgen_inv wn=1 wp=2
+XISB slavenor  slaveoff  AVDD AVSS clkgen_inv wn=1 wp=2
+XISC slaveoff  slaveon   AVDD AVSS clkgen_inv wn=1 wp=2
+
+XLM  masteron mlate AVDD AVSS clkgen_delay lr=200
+XLS  slaveon  slate AVDD AVSS clkgen_delay lr=200
 
 * Master-slave flip-flop of two static NAND latches, slave open while CLK is
 * high, with its inverted output fed back. Every node is driven at all times,
 * so no charge sharing can upset a held state. It has no reset, and any
-* power-up state toggles.
-XMS  slaveb  masteron setm   AVDD AVSS clkgen_nand2
-XMR  slave   masteron resetm AVDD AVSS clkgen_nand2
-XMQ  setm    masterb  master  AVDD AVSS clkgen_nand2
-XMQB resetm  master   masterb AVDD AVSS clkgen_nand2
+* power-up state toggles. Transient runs of this cell need reltol 1e-4 or
+* tighter, because at 1e-3 the step control of ngspice lets a held latch
+* flip on a CLK edge.
+XMS  slaveb masteron setm    AVDD AVSS clkgen_nand2
+XMR  slave  masteron resetm  AVDD AVSS clkgen_nand2
+XMQ  setm   masterb  master  AVDD AVSS clkgen_nand2
+XMQB resetm master   masterb AVDD AVSS clkgen_nand2
 
-XSS  master  slaveon  sets   AVDD AVSS clkgen_nand2
-XSR  masterb slaveon  resets AVDD AVSS clkgen_nand2
-XSQ  sets    slaveb   slave  AVDD AVSS clkgen_nand2
-XSQB resets  slave    slaveb AVDD AVSS clkgen_nand2
+XSS  master  slaveon sets   AVDD AVSS clkgen_nand2
+XSR  masterb slaveon resets AVDD AVSS clkgen_nand2
+XSQ  sets    slaveb  slave  AVDD AVSS clkgen_nand2
+XSQB resets  slave   slaveb AVDD AVSS clkgen_nand2
 
 * CHOP and its complement, equal paths
-XIC1 slave   chopx   AVDD AVSS clkgen_inv wn=1 wp=2
-XIC2 chopx   chop    AVDD AVSS clkgen_inv wn=2 wp=4
-XIC3 slaveb  chopbx  AVDD AVSS clkgen_inv wn=1 wp=2
-XIC4 chopbx  chopb   AVDD AVSS clkgen_inv wn=2 wp=4
+XIC1 slave  chopx  AVDD AVSS clkgen_inv wn=1 wp=2
+XIC2 chopx  chop   AVDD AVSS clkgen_inv wn=2 wp=4
+XIC3 slaveb chopbx AVDD AVSS clkgen_inv wn=1 wp=2
+XIC4 chopbx chopb  AVDD AVSS clkgen_inv wn=2 wp=4
 
 * -----------------------------------------------------------------------------
 * Non-overlapping P1 and P2
@@ -93,14 +98,15 @@ XIC4 chopbx  chopb   AVDD AVSS clkgen_inv wn=2 wp=4
 XNP1 chopb p2late p1n AVDD AVSS clkgen_nor2
 XNP2 chop  p1late p2n AVDD AVSS clkgen_nor2
 
-XDP1 p1n   P1B  AVDD AVSS clkgen_inv wn=1 wp=2
-XBP1 P1B   P1   AVDD AVSS clkgen_inv wn=2 wp=4
-XDP2 p2n   P2B  AVDD AVSS clkgen_inv wn=1 wp=2
-XBP2 P2B   P2   AVDD AVSS clkgen_inv wn=2 wp=4
+* drivers for 0.3 pF on each phase and 0.1 pF on each complement
+XDP1 p1n P1B AVDD AVSS clkgen_inv wn=1 wp=2
+XBP1 P1B P1  AVDD AVSS clkgen_inv wn=2 wp=4
+XDP2 p2n P2B AVDD AVSS clkgen_inv wn=1 wp=2
+XBP2 P2B P2  AVDD AVSS clkgen_inv wn=2 wp=4
 
-* dead time
-XLP1 P1 p1late AVDD AVSS clkgen_delay lr=400
-XLP2 P2 p2late AVDD AVSS clkgen_delay lr=400
+* dead time, 32 ns at tt
+XLP1 P1 p1late AVDD AVSS clkgen_delay lr=350
+XLP2 P2 p2late AVDD AVSS clkgen_delay lr=350
 
 * -----------------------------------------------------------------------------
 * Overlapping Q1 and Q2
@@ -109,19 +115,21 @@ XLP2 P2 p2late AVDD AVSS clkgen_delay lr=400
 XNQ1 chopb q2late q1n AVDD AVSS clkgen_nand2
 XNQ2 chop  q1late q2n AVDD AVSS clkgen_nand2
 
-XDQ1 q1n   Q1B  AVDD AVSS clkgen_inv wn=1 wp=2
-XBQ1 Q1B   Q1   AVDD AVSS clkgen_inv wn=2 wp=4
-XDQ2 q2n   Q2B  AVDD AVSS clkgen_inv wn=1 wp=2
-XBQ2 Q2B   Q2   AVDD AVSS clkgen_inv wn=2 wp=4
+* drivers, as for P1 and P2
+XDQ1 q1n Q1B AVDD AVSS clkgen_inv wn=1 wp=2
+XBQ1 Q1B Q1  AVDD AVSS clkgen_inv wn=2 wp=4
+XDQ2 q2n Q2B AVDD AVSS clkgen_inv wn=1 wp=2
+XBQ2 Q2B Q2  AVDD AVSS clkgen_inv wn=2 wp=4
 
-* overlap
-XLQ1 Q1 q1late AVDD AVSS clkgen_delay lr=200
-XLQ2 Q2 q2late AVDD AVSS clkgen_delay lr=200
+* overlap, 18 ns at tt
+XLQ1 Q1 q1late AVDD AVSS clkgen_delay lr=240
+XLQ2 Q2 q2late AVDD AVSS clkgen_delay lr=240
 
 * -----------------------------------------------------------------------------
 * Static controls
 * -----------------------------------------------------------------------------
 
+* Static buffers. SEL80 is the inverse of RANGE.
 XIR1 RANGE  SEL80 AVDD AVSS clkgen_inv wn=1 wp=2
 XIR2 SEL80  SEL16 AVDD AVSS clkgen_inv wn=1 wp=2
 XIT3 TRIM3  T3B   AVDD AVSS clkgen_inv wn=1 wp=2

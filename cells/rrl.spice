@@ -8,56 +8,54 @@
 * Bias references
 * -----------------------------------------------------------------------------
 
-* PMOS reference diode on IN_RRL, 2 uA, gm/ID 8 at L 8, 0.17 uA/um
-XMREFP IN_RRL IN_RRL AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* IN_RRL diode, 2 uA, gm/ID 7 at L 8, 0.17 uA/um
+XMREFP IN_RRL    IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=12   L=8   ad=3.48 as=3.48 pd=24.58  ps=24.58
 
-* NMOS reference diode on IP_RRL, 2 uA, gm/ID 8 at L 4, 1.0 uA/um
-* Its VGS (about 1.07 V) is the common-mode target of both Gm3 loops.
-XMREFN IP_RRL IP_RRL AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* IP_RRL diode, 2 uA, gm/ID 6 at L 4, 1 uA/um
+* Its VGS (1.08 V) is the common-mode target of both Gm3 loops and the gate
+* of the CB1 load cascodes.
+XMREFN IP_RRL    IP_RRL    AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=4   ad=0.58 as=0.58 pd=4.58   ps=4.58
 
-* CB1 gate, 1 uA into a strong-inversion diode, gm/ID 3 at L 8, 2 uA/um
-* The diode sits about 0.4 V above the CB1 VGS, which sets the sense nodes there.
-XMBCB  cb1_gate IN_RRL AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMDCB  cb1_gate cb1_gate AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CB1 gate, 1 uA into a strong-inversion diode, gm/ID 2 at L 12
+* The diode sits 0.4 V above the CB1 VGS, which puts the sense nodes there.
+XMBCB  cb1_gate  IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=6    L=8   ad=1.74 as=1.74 pd=13.16  ps=13.16
+XMDCB  cb1_gate  cb1_gate  AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=12  ad=0.12 as=0.12 pd=1.42   ps=1.42
 
-* Fixed sink diode, 1 uA, gm/ID 10 at L 16
-XMBSK  sink_bias IN_RRL AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMDSK  sink_bias sink_bias AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* Load cascode gate, 1 uA into a strong-inversion diode, gm/ID 3 at L 8
-* It sits about 0.45 V below the cascode VSG, which leaves the loads that VSD.
-XMBLC  cas_gate IP_RRL AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDLC  cas_gate cas_gate AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Fixed sink diode, 1 uA, gm/ID 9 at L 16
+XMBSK  sink_bias IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=6    L=8   ad=1.74 as=1.74 pd=13.16  ps=13.16
+XMDSK  sink_bias sink_bias AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=8    L=16  ad=2.32 as=2.32 pd=16.58  ps=16.58
 
 * -----------------------------------------------------------------------------
 * Sense capacitors and cascode buffer CB1
 * -----------------------------------------------------------------------------
 
 * Cs, 8 pF per side
-XCSP OUTP sense_p sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1
-XCSN OUTN sense_n sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1
+XCSP OUTP      sense_p   sky130_fd_pr__cap_mim_m3_1 W=63.1  L=63.1
+XCSN OUTN      sense_n   sky130_fd_pr__cap_mim_m3_1 W=63.1  L=63.1
 
-* CB1 common gate, 1 uA, gm/ID 7 at L 8, 0.5 uA/um, gm/gds 1300
-* Narrow because its drain is a CH3 node, and long because the Gm3 offset at
-* that drain reaches Cs attenuated only by CB1's own gain (Cs over gm/gds).
-XMCBP buffer_p cb1_gate sense_p AVSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCBN buffer_n cb1_gate sense_n AVSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* CB1 common gate, 1 uA, gm/ID 6.5 at L 8, 0.5 uA/um, gm/gds 240
+* The Gm3 offset that CH3 switches onto the drain reaches Cs attenuated only
+* by this gain, which adds about Cs/300 (27 fF) to the buffer node.
+XMCBP  buffer_p  cb1_gate  sense_p   AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=8   ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMCBN  buffer_n  cb1_gate  sense_n   AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=8   ad=0.58 as=0.58 pd=4.58   ps=4.58
 
 * CB1 sinks, 0.75 uA fixed and 0.25 uA from the input common-mode loop,
-* gm/ID 10 at L 16. The loop trims only a quarter of the sink because its
+* gm/ID 9 at L 16. The loop trims only a quarter of the sink because its
 * path through Cs and CB1 lags near 140 kHz, where the output loop must lead.
-XMSKP sense_p sink_bias AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMSKN sense_n sink_bias AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=6 L=16 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMSTP sense_p sink_gate AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSTN sense_n sink_gate AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSKP  sense_p   sink_bias AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=6    L=16  ad=1.74 as=1.74 pd=13.16  ps=13.16
+XMSKN  sense_n   sink_bias AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=6    L=16  ad=1.74 as=1.74 pd=13.16  ps=13.16
+XMSTP  sense_p   sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=16  ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMSTN  sense_n   sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=16  ad=0.58 as=0.58 pd=4.58   ps=4.58
 
-* CB1 loads, 1 uA mirror units, gm/ID 8 at L 8, under cascodes at gm/ID 8
-* at L 2. The buffer node moves by the Gm3 offset on every CH3 edge, and an
-* uncascoded load (21 nS) turns that into about 13 pA per mV of error current.
-XMLDP load_p    IN_RRL     AVDD   AVDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMLDN load_n    IN_RRL     AVDD   AVDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMLCP buffer_p  cas_gate   load_p AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLCN buffer_n  cas_gate   load_n AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* CB1 loads, 1 uA mirror units at gm/ID 7, cascodes at gm/ID 11 and L 4
+* A conductance at a buffer node leaks the Gm3 offset into the integrator
+* (0.5 pA per nS and mV). The cascode gate is IP_RRL, one VGS below the buffer
+* nodes, so the cascode VSD stays near 1.4 V. At 1.8 V its impact-ionization
+* current alone gave 24 nS.
+XMLDP  load_p    IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=6    L=8   ad=1.74 as=1.74 pd=13.16  ps=13.16
+XMLDN  load_n    IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=6    L=8   ad=1.74 as=1.74 pd=13.16  ps=13.16
+XMLCP  buffer_p  IP_RRL    load_p    AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=8    L=4   ad=2.32 as=2.32 pd=16.58  ps=16.58
+XMLCN  buffer_n  IP_RRL    load_n    AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=8    L=4   ad=2.32 as=2.32 pd=16.58  ps=16.58
 
 * estimated wire load
 Cw_buffer_p buffer_p AVSS 4f
@@ -67,39 +65,38 @@ Cw_buffer_n buffer_n AVSS 4f
 * Demodulator CH3
 * -----------------------------------------------------------------------------
 
-* Main switches on the non-overlapping phases, two minimum units wide
-XMC3A buffer_p P1 summing_p AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMC3B buffer_n P1 summing_n AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMC3C buffer_p P2 summing_n AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMC3D buffer_n P2 summing_p AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Switches on the non-overlapping phases
+XMC3A  buffer_p  P1        summing_p AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26   ps=2.26
+XMC3B  buffer_n  P1        summing_n AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26   ps=2.26
+XMC3C  buffer_p  P2        summing_n AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26   ps=2.26
+XMC3D  buffer_n  P2        summing_p AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26   ps=2.26
 
-* Half-width dummies on both terminals of every switch, on the complement
-* phase. Each buffer node and each summing node carries one P1B and one P2B
-* dummy, so the two sides of CH3 load alike.
-XMD3A buffer_p  P1B buffer_p  AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD3B buffer_n  P1B buffer_n  AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD3C buffer_p  P2B buffer_p  AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD3D buffer_n  P2B buffer_n  AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD3E summing_p P1B summing_p AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD3F summing_n P1B summing_n AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD3G summing_n P2B summing_n AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD3H summing_p P2B summing_p AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Half-width dummies on the complement phases
+* Every buffer and summing node carries one P1B and one P2B dummy, so both
+* sides of each switch see the same compensation.
+XMD3A  buffer_p  P1B       buffer_p  AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMD3B  buffer_n  P1B       buffer_n  AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMD3C  buffer_p  P2B       buffer_p  AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMD3D  buffer_n  P2B       buffer_n  AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMD3E  summing_p P1B       summing_p AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMD3F  summing_n P1B       summing_n AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMD3G  summing_n P2B       summing_n AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMD3H  summing_p P2B       summing_p AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
 
 * -----------------------------------------------------------------------------
 * Gm3 integrator
 * -----------------------------------------------------------------------------
 
 * Tail, 2 uA
-XMT3 tail3 IN_RRL AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMT3   tail3     IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=12   L=8   ad=3.48 as=3.48 pd=24.58  ps=24.58
 
-* Input pair in its own well at the tail, 400 um2 per device for a
-* 0.6 mV offset, gm/ID 15 at L 8, 0.02 uA/um
-XM3P control_n summing_p tail3 tail3 sky130_fd_pr__pfet_g5v0d10v5 W=50 L=8 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XM3N control_p summing_n tail3 tail3 sky130_fd_pr__pfet_g5v0d10v5 W=50 L=8 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* Input pair in its own well, 400 um2 for 0.6 mV, gm/ID 15 at L 8, 0.02 uA/um
+XM3P   control_n summing_p tail3     tail3    sky130_fd_pr__pfet_g5v0d10v5 W=50   L=8   ad=14.5 as=14.5 pd=100.58 ps=100.58
+XM3N   control_p summing_n tail3     tail3    sky130_fd_pr__pfet_g5v0d10v5 W=50   L=8   ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* Loads, 1 uA, gm/ID 6 at L 20 to keep their offset near 0.35 mV at the input
-XML3P control_n load_gate AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML3N control_p load_gate AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Loads, gm/ID 6 at L 20, 0.3 mV referred to the input
+XML3P  control_n load_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=20  ad=1.16 as=1.16 pd=8.58   ps=8.58
+XML3N  control_p load_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=20  ad=1.16 as=1.16 pd=8.58   ps=8.58
 
 * Cint, 40 pF per side
 XCIP control_p summing_n sky130_fd_pr__cap_mim_m3_1 W=141.3 L=141.3
@@ -109,18 +106,18 @@ XCIN control_n summing_p sky130_fd_pr__cap_mim_m3_1 W=141.3 L=141.3
 * Gm3 output common mode
 * -----------------------------------------------------------------------------
 
-* Pair against IP_RRL, 1 uA tail, gm/ID 16 at L 2
-XMTO tail_out IN_RRL AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMOP AVSS      control_p tail_out tail_out sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMON AVSS      control_n tail_out tail_out sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMOR load_gate IP_RRL    tail_out tail_out sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Sense pair against IP_RRL, 1 uA tail, gm/ID 15 at L 2
+XMTO   tail_out  IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=6    L=8   ad=1.74 as=1.74 pd=13.16  ps=13.16
+XMOP   AVSS      control_p tail_out  tail_out sky130_fd_pr__pfet_g5v0d10v5 W=4    L=2   ad=1.16 as=1.16 pd=8.58   ps=8.58
+XMON   AVSS      control_n tail_out  tail_out sky130_fd_pr__pfet_g5v0d10v5 W=4    L=2   ad=1.16 as=1.16 pd=8.58   ps=8.58
+XMOR   load_gate IP_RRL    tail_out  tail_out sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2   ad=2.32 as=2.32 pd=16.58  ps=16.58
 
 * Load diode, 0.5 uA, half a load
-* The diode and load gates make a pole near 1 MHz, so the control nodes carry
-* 8 pF each to bring this loop's crossover well below it.
-XMOD load_gate load_gate AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCOP control_p AVSS sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1
-XCON control_n AVSS sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1
+* The diode and load gates make a pole near 1 MHz. The control nodes carry
+* 8 pF each to keep the crossover of this loop well below it.
+XMOD   load_gate load_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=20  ad=0.58 as=0.58 pd=4.58   ps=4.58
+XCOP control_p AVSS      sky130_fd_pr__cap_mim_m3_1 W=63.1  L=63.1
+XCON control_n AVSS      sky130_fd_pr__cap_mim_m3_1 W=63.1  L=63.1
 
 * -----------------------------------------------------------------------------
 * Gm3 input common mode
@@ -128,39 +125,40 @@ XCON control_n AVSS sky130_fd_pr__cap_mim_m3_1 W=63.1 L=63.1
 
 * The summing nodes have no DC path of their own, so their common mode is
 * held by trimming the CB1 sinks against the CB1 loads.
-XMTI tail_in IN_RRL AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=8 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMIP AVSS      summing_p tail_in tail_in sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIN AVSS      summing_n tail_in tail_in sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIR sink_gate IP_RRL    tail_in tail_in sky130_fd_pr__pfet_g5v0d10v5 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTI   tail_in   IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=6    L=8   ad=1.74 as=1.74 pd=13.16  ps=13.16
+XMIP   AVSS      summing_p tail_in   tail_in  sky130_fd_pr__pfet_g5v0d10v5 W=4    L=2   ad=1.16 as=1.16 pd=8.58   ps=8.58
+XMIN   AVSS      summing_n tail_in   tail_in  sky130_fd_pr__pfet_g5v0d10v5 W=4    L=2   ad=1.16 as=1.16 pd=8.58   ps=8.58
+XMIR   sink_gate IP_RRL    tail_in   tail_in  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2   ad=2.32 as=2.32 pd=16.58  ps=16.58
 
-* Trim diode, 0.5 uA, twice a trim sink
-XMID sink_gate sink_gate AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Trim diode, 0.5 uA, twice a trim sink, gm/ID 9 at L 16
+XMID   sink_gate sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=16  ad=1.16 as=1.16 pd=8.58   ps=8.58
 
 * -----------------------------------------------------------------------------
 * Gm4 into the fold nodes
 * -----------------------------------------------------------------------------
 
 * Tail, 2 uA, half of it lands in each fold node
-XMT4 tail4 IN_RRL AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMT4   tail4     IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=12   L=8   ad=3.48 as=3.48 pd=24.58  ps=24.58
 
-* Degeneration, 73 kohm per side
+* Degeneration, 73 kohm per side for 6.3 uS
 XR4P tail4 source4_p AVSS sky130_fd_pr__res_high_po W=0.35 L=72
 XR4N tail4 source4_n AVSS sky130_fd_pr__res_high_po W=0.35 L=72
 
-* Pair in the tail well, gm/ID 15 at L 4, 0.03 uA/um, 128 um2 per device
-XM4P FB control_p source4_p tail4 sky130_fd_pr__pfet_g5v0d10v5 W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XM4N FA control_n source4_n tail4 sky130_fd_pr__pfet_g5v0d10v5 W=32 L=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* Pair in the tail well, gm/ID 16 at L 4, 0.03 uA/um
+XM4P   FB        control_p source4_p tail4    sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
+XM4N   FA        control_n source4_n tail4    sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
 
 * -----------------------------------------------------------------------------
 * Reset while the loop is off
 * -----------------------------------------------------------------------------
 
 * EN low ties the summing nodes together and the Gm4 inputs together. This
-* clears the differential charge of Cint and leaves its common-mode charge
-* alone, so the two common-mode loops never fight over one node.
-XMRSN summing_p ENB summing_n AVSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRSP summing_p EN  summing_n AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRCN control_p ENB control_n AVSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRCP control_p EN  control_n AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* clears the differential charge of Cint but keeps its common-mode charge,
+* because a plate-to-plate short would join the nodes of the two
+* common-mode loops.
+XMRSN  summing_p ENB       summing_n AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMRSP  summing_p EN        summing_n AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMRCN  control_p ENB       control_n AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMRCP  control_p EN        control_n AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 
 .ends rrl

@@ -47,8 +47,11 @@ The findings are listed in the order in which they were raised.
        decides it, and the RRL-on floor I_e (T/2)/Cs had no budget.
      - high
      - Cs 8 pF, Cint 40 pF, Gm3 input pair of 400 um2, CH3 with dummies,
-       ripple bench at reltol 1e-5 with its RRL-on window 0.7 ms after enable,
-       each sample's RRL-off and RRL-on ripple printed.
+       RRL-on windows 0.65 ms after enable, each sample's RRL-off and RRL-on
+       ripple printed. The ripple bench runs at the default reltol of 1e-3,
+       not 1e-5: a run at 1e-5 did not finish in 30 minutes, and on two
+       mismatch samples at tt reltol 1e-3 and 1e-4 agree within 1% in RRL-on
+       ripple.
      - ripple row ``ripple_reduction`` and its stretch row, the 20 uV case in
        ``tests/test_post.py``, the ``rrl_ie`` block bench
    * - R4

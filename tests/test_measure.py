@@ -118,6 +118,33 @@ def test_crossing_direction():
     assert measure.crossing(t, v, 0.5, rising=False) == pytest.approx(5 / 12, abs=1e-4)
 
 
+def clock(slip_at=None, periods=40):
+    t = np.linspace(0, periods * PERIOD, periods * 200 + 1)
+    phase = ((t / PERIOD) % 1.0) < 0.5
+    if slip_at is not None:
+        # One half period lost, as a divider that toggles on a wrong edge
+        late = t > slip_at * PERIOD
+        phase[late] = (((t[late] + PERIOD / 2) / PERIOD) % 1.0) < 0.5
+    return t, 3.3 * phase
+
+
+def test_regular_chopper_passes():
+    t, phase = clock()
+    assert measure.check_chopper(t, phase, PERIOD, 1.65, start=PERIOD / 4) == 40
+
+
+def test_slipped_chopper_fails():
+    t, phase = clock(slip_at=20.2)
+    with pytest.raises(MeasurementError, match="slipped"):
+        measure.check_chopper(t, phase, PERIOD, 1.65, start=PERIOD / 4)
+
+
+def test_chopper_at_wrong_rate_fails():
+    t, phase = clock()
+    with pytest.raises(MeasurementError):
+        measure.check_chopper(t, phase, PERIOD / 2, 1.65)
+
+
 # -----------------------------------------------------------------------------
 # Phase margin
 # -----------------------------------------------------------------------------

@@ -13,7 +13,16 @@ from vasel.measure import MeasurementError
 PERIOD = post.PERIOD
 
 
-def write_vectors(path, columns):
+def chopper(t, slip_at=None):
+    """A clean P1 phase, or one that loses half a period at slip_at."""
+    shifted = t + (PERIOD / 2) * (t > slip_at) if slip_at is not None else t
+    return 3.3 * ((((shifted - 2e-6) / PERIOD) % 1.0) < 0.5) * (t > 2e-6)
+
+
+def write_vectors(path, columns, phase=True, slip_at=None):
+    if phase:
+        columns = dict(columns)
+        columns[post.CHOPPER] = chopper(columns["time"], slip_at)
     names = list(columns)
     rows = np.column_stack([columns[name] for name in names])
     lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
@@ -96,6 +105,24 @@ def test_func_reports_the_worse_range(tmp_path, capsys, gains, expected):
     assert figures(capsys)["fs_error_pct"] == pytest.approx(expected, rel=1e-3)
 
 
+def test_func_refuses_a_slipped_chopper(tmp_path):
+    func_folder(tmp_path)
+    data = post.measure.read_vectors(tmp_path / "func.txt")
+    write_vectors(tmp_path / "func.txt", {"time": data["time"], "v(outp)": data["v(outp)"],
+                                          "v(outn)": data["v(outn)"]}, slip_at=1.1e-3)
+    with pytest.raises(MeasurementError, match="slipped"):
+        post.func(tmp_path)
+
+
+def test_func_refuses_a_run_without_chopper_phase(tmp_path):
+    func_folder(tmp_path)
+    data = post.measure.read_vectors(tmp_path / "func.txt")
+    write_vectors(tmp_path / "func.txt", {"time": data["time"], "v(outp)": data["v(outp)"],
+                                          "v(outn)": data["v(outn)"]}, phase=False)
+    with pytest.raises(MeasurementError, match="chopper phase"):
+        post.func(tmp_path)
+
+
 def test_func_missing_waveform(tmp_path):
     write_deck(tmp_path, FUNC_PARAMS)
     with pytest.raises(MeasurementError):
@@ -173,7 +200,7 @@ def test_loop_gain_file(tmp_path, capsys):
     frequency = np.logspace(0, 8, 401)
     s = 2j * np.pi * frequency
     loop = 1e5 / (1 + s / (2 * np.pi * 10)) / (1 + s / (2 * np.pi * 1e7))
-    write_vectors(tmp_path / "loop.txt", {"frequency": frequency, "tr": loop.real, "ti": loop.imag})
+    write_vectors(tmp_path / "loop.txt", {"frequency": frequency, "tr": loop.real, "ti": loop.imag}, phase=False)
     post.loop_gain(tmp_path, "loop")
     found = figures(capsys)
     # Crossover near 1 MHz, with the second pole at ten times that.

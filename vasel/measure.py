@@ -144,6 +144,30 @@ def crossing(t, v, level, rising=True, after=None):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
+def check_chopper(t, phase, period, level, start=0.0, tolerance=0.01):
+    """Refuse a run whose chopper phase slipped: every rising edge after `start` must
+    follow the one before by one period."""
+    t, phase = _check_wave(t, phase)
+    edges = []
+    after = start
+    while True:
+        try:
+            edge = crossing(t, phase, level, rising=True, after=after)
+        except MeasurementError:
+            break
+        edges.append(edge)
+        after = edge + period / 4
+    if len(edges) < 2:
+        raise MeasurementError("the chopper phase has fewer than two rising edges")
+    gaps = np.diff(edges)
+    bad = np.nonzero(np.abs(gaps - period) > tolerance * period)[0]
+    if bad.size:
+        index = bad[0]
+        raise MeasurementError(f"chopper phase slipped: rising edges at {edges[index]:.7g} s and "
+                               f"{edges[index + 1]:.7g} s are {gaps[index]:.4g} s apart, not {period:g} s")
+    return len(edges)
+
+
 # -----------------------------------------------------------------------------
 # Loop gain
 # -----------------------------------------------------------------------------

@@ -16,6 +16,8 @@ from vasel.measure import MeasurementError
 
 FCH = 40e3
 PERIOD = 1 / FCH
+CHOPPER = "v(xh.xdut.xcore.p1)"
+CHOPPER_START = 20e-6
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
             "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
@@ -71,6 +73,14 @@ def differential(data, plus="v(outp)", minus="v(outn)"):
     return data["time"], data[plus] - data[minus]
 
 
+def check_phase(data):
+    """Refuse a run whose divider slipped a chopper period."""
+    if CHOPPER not in data:
+        raise MeasurementError(f"waveform lacks the chopper phase {CHOPPER}")
+    phase = data[CHOPPER]
+    measure.check_chopper(data["time"], phase, PERIOD, 0.5 * float(phase.max()), start=CHOPPER_START)
+
+
 def emit(name, value, digits=6):
     if not math.isfinite(value):
         raise MeasurementError(f"figure {name} is not finite")
@@ -86,7 +96,9 @@ def func(folder):
     params = deck_params(folder / "run.sp")
     fs80, fs16, window = need(params, "fs80", "fs16", "t_window")
     points = [("pos80", 80, fs80), ("neg80", 80, -fs80), ("pos16", 16, fs16), ("neg16", 16, -fs16)]
-    t, v = differential(measure.read_vectors(folder / "func.txt"))
+    data = measure.read_vectors(folder / "func.txt")
+    check_phase(data)
+    t, v = differential(data)
 
     errors = []
     for name, gain, input_voltage in points:
@@ -108,7 +120,9 @@ def ripple(folder):
     """Input-referred offset with the RRL on, and the ripple reduction, worse of the two ranges."""
     params = deck_params(folder / "run.sp")
     (window,) = need(params, "t_window")
-    t, v = differential(measure.read_vectors(folder / "ripple.txt"))
+    data = measure.read_vectors(folder / "ripple.txt")
+    check_phase(data)
+    t, v = differential(data)
 
     offsets, reductions = [], []
     for gain in (80, 16):
@@ -144,6 +158,7 @@ def rrl_loop(folder):
     data = measure.read_vectors(folder / "rrl_loop.txt")
     if "time" not in data or "i_gm4" not in data:
         raise MeasurementError("rrl_loop.txt lacks time or i_gm4")
+    check_phase(data)
 
     margins = []
     for gain in (80, 16):
@@ -181,6 +196,7 @@ def idle(folder):
     data = measure.read_vectors(folder / "idle.txt")
     if "i(vdd)" not in data:
         raise MeasurementError("idle.txt lacks i(vdd)")
+    check_phase(data)
     emit("idd_ua", -measure.period_mean(data["time"], data["i(vdd)"], PERIOD, end - window, end) * 1e6)
 
 

@@ -9,6 +9,7 @@ import re
 import sys
 
 from vasel import measure
+from vasel.post import CHOPPER, check_phase
 from vasel.measure import MeasurementError
 from vasel.spice import SimulationError, run_ngspice
 
@@ -101,8 +102,8 @@ def points_deck(header, netlist, root, gain, code, inputs):
         lines.append(f"V{name} {name}_S 0 {'{vdd}' if bit else 0}")
     lines += [
         ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-        "save v(outp) v(outn)", f"tran 20n {ends[-1]:.9g} 0 50n",
-        "wrdata points.txt v(outp) v(outn)", ".endc", ".end", ""]
+        f"save v(outp) v(outn) {CHOPPER}", f"tran 20n {ends[-1]:.9g} 0 50n",
+        f"wrdata points.txt v(outp) v(outn) {CHOPPER}", ".endc", ".end", ""]
     return "\n".join(lines), ends
 
 
@@ -113,6 +114,7 @@ def measure_points(header, netlist, root, gain, code, inputs, work):
     if "v(outp)" not in data or "v(outn)" not in data:
         raise MeasurementError(f"{work / 'points.txt'} lacks the outputs")
     t, v = data["time"], data["v(outp)"] - data["v(outn)"]
+    check_phase(data)
     return [measure.period_mean(t, v, PERIOD, end - WINDOW, end) for end in ends]
 
 

@@ -11,7 +11,6 @@ rrl_gain : ripple reduction loop chain gain and Gm4
 
 .param period=25u half={period/2} edge=20n gap=30n t_edge=6.27u
 .param vcm={vdd/2} vpk=1m t_en=50u
-.param cs=8p cint=40p vstep=4m
 
 * -----------------------------------------------------------------------------
 * Supply, bias and static controls
@@ -118,7 +117,9 @@ meas tran i_step avg idiff from=15u to=20u
 * Figures
 * -----------------------------------------------------------------------------
 * Expected ramp: the demodulated sense current Cs 2 vpk / (T/2) integrates on
-* Cint and is scaled by the measured Gm4.
+* Cint and is scaled by the measured Gm4 (Cs 8 pF, Cint 40 pF, vpk 1 mV). The
+* crossover Gm4 Cs / (2 pi Cm Cint) is read from the measured ramp with the
+* 100 pF Miller capacitor of the output stage.
 
 let gm4_us           = 1e6 * (i_step - $i_zero) / 4m
 let expected_a_per_s = 1e-6 * gm4_us * 8p * 2 * 1m / 12.5u / 40p

@@ -55,6 +55,7 @@ VFB FB 0 0.55
 
 XDUT AVDD 0 OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP IN rrl
 
+* The drift is a few uV over the window, so the tolerances are tight.
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18
 
 .control

@@ -7,10 +7,11 @@ rrl_node : capacitance of the CB1 and CH3 buffer nodes
 * Parameters
 * -----------------------------------------------------------------------------
 * Both CH3 phases are held low, so each buffer node sees only its own devices,
-* dummies and wire load. The read frequency keeps the bias resistors well
-* below the capacitive admittance in the real part only.
+* dummies and wire load. The capacitance is read from the imaginary part of
+* the node admittance at 1 MHz, where the 1 Mohm bias paths add only to the
+* real part.
 
-.param vcm={vdd/2} vnode=1.1 fread=1meg
+.param vcm={vdd/2} vnode=1.1
 
 * -----------------------------------------------------------------------------
 * Supply, bias and static controls

@@ -16,21 +16,21 @@ VLOAD aload 0 {vdd}
 * -----------------------------------------------------------------------------
 
 * PMOS diodes on the sinks, NMOS diodes on the sources, as in the load blocks
-VMGM  dgm  in_gm  0
-XLGM  dgm  dgm  aload aload sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VMNF  dnf  in_fcs 0
-XLNF  dnf  dnf  aload aload sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VMNO  dno  in_out 0
-XLNO  dno  dno  aload aload sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VMNR  dnr  in_rrl 0
-XLNR  dnr  dnr  aload aload sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VMGM dgm in_gm  0
+XLGM dgm dgm aload aload sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VMNF dnf in_fcs 0
+XLNF dnf dnf aload aload sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VMNO dno in_out 0
+XLNO dno dno aload aload sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VMNR dnr in_rrl 0
+XLNR dnr dnr aload aload sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-VMPF  ip_fcs dpf  0
-XLPF  dpf  dpf  0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VMPO  ip_out dpo  0
-XLPO  dpo  dpo  0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VMPR  ip_rrl dpr  0
-XLPR  dpr  dpr  0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VMPF ip_fcs dpf 0
+XLPF dpf    dpf 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VMPO ip_out dpo 0
+XLPO dpo    dpo 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VMPR ip_rrl dpr 0
+XLPR dpr    dpr 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * -----------------------------------------------------------------------------
 * Device under test

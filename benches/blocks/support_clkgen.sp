@@ -9,18 +9,25 @@
 
 * AVDD rises in 10 us while CLK already runs, so each divider starts from
 * whatever state the power-up leaves. The second copy sees CLK inverted.
-VDD   avdd 0 PWL(0 0 10u {vdd})
-VCLK  clksrc 0 PULSE(0 {vdd} 2u 20n 20n 6.23u 12.5u)
-RCLK  clksrc clk 1k
-VCLKB clkbsrc 0 PULSE({vdd} 0 2u 20n 20n 6.23u 12.5u)
+VDD   avdd    0    PWL(0 0 10u {vdd})
+VCLK  clksrc  0    PULSE(0 {vdd} 2u 20n 20n 6.23u 12.5u)
+RCLK  clksrc  clk  1k
+VCLKB clkbsrc 0    PULSE({vdd} 0 2u 20n 20n 6.23u 12.5u)
 RCLKB clkbsrc clkb 1k
 
-VRNG  range 0 0
-VTR3  trim3 0 {vdd}
-VTR2  trim2 0 0
-VTR1  trim1 0 0
-VTR0  trim0 0 0
-VEN   rrl_en 0 {vdd}
+* Static pins, set the other way on the second copy
+VRNG  range   0 0
+VTR3  trim3   0 {vdd}
+VTR2  trim2   0 0
+VTR1  trim1   0 0
+VTR0  trim0   0 0
+VEN   rrl_en  0 {vdd}
+VARNG arange  0 {vdd}
+VATR3 atrim3  0 0
+VATR2 atrim2  0 {vdd}
+VATR1 atrim1  0 {vdd}
+VATR0 atrim0  0 {vdd}
+VAEN  arrl_en 0 0
 
 * -----------------------------------------------------------------------------
 * Device under test and gate loads
@@ -39,7 +46,7 @@ XCP2B p2b 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 XCQ1B q1b 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 XCQ2B q2b 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 
-XALT avdd 0 clkb range trim3 trim2 trim1 trim0 rrl_en ap1 ap1b ap2 ap2b aq1 aq1b aq2 aq2b
+XALT avdd 0 clkb arange atrim3 atrim2 atrim1 atrim0 arrl_en ap1 ap1b ap2 ap2b aq1 aq1b aq2 aq2b
 + asel80 asel16 at0 at0b at1 at1b at2 at2b at3 at3b aen aenb clkgen
 XAP1  ap1  0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XAP2  ap2  0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
@@ -56,7 +63,9 @@ XAQ2B aq2b 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 
 .control
 set num_threads=1
-save v(avdd) v(xdut.chop) v(xalt.chop) v(p1) v(p2) v(q1) v(q2) i(vdd)
+save v(avdd) v(xdut.chop) v(xalt.chop) v(p1) v(p2) v(q1) v(q2) v(p1b) v(p2b) v(q1b) v(q2b) i(vdd)
+save v(sel80) v(sel16) v(t3) v(t3b) v(t2) v(t2b) v(t1) v(t1b) v(t0) v(t0b) v(en) v(enb)
+save v(asel80) v(asel16) v(at3) v(at3b) v(at2) v(at2b) v(at1) v(at1b) v(at0) v(at0b) v(aen) v(aenb)
 tran 10n 185u 0 50n uic
 
 let vhalf = v(avdd)[length(v(avdd)) - 1]/2
@@ -130,14 +139,37 @@ let overlap_fall_ns = (q1_fall - q2_rise)*1e9
 let overlap_rise_ns = (q2_fall - q1_rise)*1e9
 print dead_fall_ns dead_rise_ns overlap_fall_ns overlap_rise_ns
 
-* P1 and Q1 high, P2 and Q2 low, in the middle of the half where CHOP is high
+* P1 and Q1 high, P2 and Q2 low, in the middle of the half where CHOP is
+* high, and each complement the other way
 let middle = (rise3 + fall3)/2
 meas tran p1_mid find v(p1) at=$&middle
 meas tran q1_mid find v(q1) at=$&middle
 meas tran p2_mid find v(p2) at=$&middle
 meas tran q2_mid find v(q2) at=$&middle
-let phase_ok = (p1_mid gt vhalf) & (q1_mid gt vhalf) & (p2_mid lt vhalf) & (q2_mid lt vhalf)
+meas tran p1b_mid find v(p1b) at=$&middle
+meas tran q1b_mid find v(q1b) at=$&middle
+meas tran p2b_mid find v(p2b) at=$&middle
+meas tran q2b_mid find v(q2b) at=$&middle
+let phase_high = (p1_mid gt vhalf) & (q1_mid gt vhalf) & (p2b_mid gt vhalf) & (q2b_mid gt vhalf)
+let phase_low = (p2_mid lt vhalf) & (q2_mid lt vhalf) & (p1b_mid lt vhalf) & (q1b_mid lt vhalf)
+let phase_ok = phase_high & phase_low
 print phase_ok
+
+* -----------------------------------------------------------------------------
+* Static controls
+* -----------------------------------------------------------------------------
+
+* Last point of the run. High outputs must be above 90% of AVDD and low
+* outputs below 10%.
+let last = length(v(avdd)) - 1
+let top = 0.9*v(avdd)[last]
+let bottom = 0.1*v(avdd)[last]
+let high_a = (v(sel80)[last] gt top) & (v(t3)[last] gt top) & (v(t2b)[last] gt top) & (v(t1b)[last] gt top) & (v(t0b)[last] gt top) & (v(en)[last] gt top)
+let low_a = (v(sel16)[last] lt bottom) & (v(t3b)[last] lt bottom) & (v(t2)[last] lt bottom) & (v(t1)[last] lt bottom) & (v(t0)[last] lt bottom) & (v(enb)[last] lt bottom)
+let high_b = (v(asel16)[last] gt top) & (v(at3b)[last] gt top) & (v(at2)[last] gt top) & (v(at1)[last] gt top) & (v(at0)[last] gt top) & (v(aenb)[last] gt top)
+let low_b = (v(asel80)[last] lt bottom) & (v(at3)[last] lt bottom) & (v(at2b)[last] lt bottom) & (v(at1b)[last] lt bottom) & (v(at0b)[last] lt bottom) & (v(aen)[last] lt bottom)
+let static_ok = high_a & low_a & high_b & low_b
+print static_ok
 
 * -----------------------------------------------------------------------------
 * Supply current

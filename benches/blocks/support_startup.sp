@@ -8,7 +8,7 @@
 * -----------------------------------------------------------------------------
 
 * Two copies of the bias, one on a 1 us ramp and one on a 1 ms ramp
-.param tfast=1u tslow=1m tstop=1.1m
+.param tfast=1u tslow=1m
 VFAST afast 0 PWL(0 0 {tfast} {vdd})
 VSLOW aslow 0 PWL(0 0 {tslow} {vdd})
 
@@ -16,30 +16,38 @@ VSLOW aslow 0 PWL(0 0 {tslow} {vdd})
 * Fast ramp
 * -----------------------------------------------------------------------------
 
-VFGM  fgm   fin_gm  0
-XFGM  fgm   fgm   afast afast sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VFPF  fip_fcs fpf  0
-XFPF  fpf   fpf   0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XFNF  fnf   fnf   afast afast sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XFNO  fno   fno   afast afast sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XFNR  fnr   fnr   afast afast sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XFPO  fpo   fpo   0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XFPR  fpr   fpr   0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IN_GM and IP_FCS are monitored through 0 V sources.
+VFGM fgm     fin_gm  0
+VFPF fip_fcs fpf     0
+
+* PMOS diodes on the sinks, NMOS diodes on the sources
+XFGM fgm fgm afast afast sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFNF fnf fnf afast afast sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFNO fno fno afast afast sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFNR fnr fnr afast afast sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFPF fpf fpf 0     0     sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFPO fpo fpo 0     0     sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFPR fpr fpr 0     0     sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 XFAST afast 0 fin_gm fip_fcs fnf fpo fno fpr fnr bias
 
 * -----------------------------------------------------------------------------
 * Slow ramp
 * -----------------------------------------------------------------------------
 
-VSGM  sgm   sin_gm  0
-XSGM  sgm   sgm   aslow aslow sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VSPF  sip_fcs spf  0
-XSPF  spf   spf   0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSNF  snf   snf   aslow aslow sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSNO  sno   sno   aslow aslow sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSNR  snr   snr   aslow aslow sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSPO  spo   spo   0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSPR  spr   spr   0 0 sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IN_GM and IP_FCS are monitored through 0 V sources.
+VSGM sgm     sin_gm  0
+VSPF sip_fcs spf     0
+
+* PMOS diodes on the sinks, NMOS diodes on the sources
+XSGM sgm sgm aslow aslow sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNF snf snf aslow aslow sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNO sno sno aslow aslow sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSNR snr snr aslow aslow sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSPF spf spf 0     0     sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSPO spo spo 0     0     sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSPR spr spr 0     0     sky130_fd_pr__nfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 XSLOW aslow 0 sin_gm sip_fcs snf spo sno spr snr bias
 
 .control
