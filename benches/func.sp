@@ -30,6 +30,11 @@ VT2   T2_S 0 0
 VT1   T1_S 0 0
 VT0   T0_S 0 0
 
+* At the default reltol of 1e-3 the divide-by-two toggled on both CLK edges
+* at ff_hot, so this bench tightens it. The benches with many runs keep the
+* default and count slipped chopper periods instead.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 set wr_vecnames

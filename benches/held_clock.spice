@@ -1,8 +1,11 @@
 * =============================================================================
 * held_clock.spice : divider state for benches with CLK held
 * =============================================================================
-* The divide-by-two has no reset, so an operating point with CLK held could
-* settle its latches anywhere. These node sets start it in the phase with P1
-* and Q1 high.
+* The divide-by-two has no reset, and with CLK held an operating point finds
+* its held latch at the metastable point (slave and slaveb near 1.4 V), where
+* CHOP and its complement are both low and CH2N and CH2P conduct in both
+* phases. Node sets did not move it there, so the slave output is held at
+* AVDD, which the latch itself drives in that state. The chopper phases are
+* then those of P1 and Q1 high.
 
-.nodeset v(xcore.xclk.slave)={vdd} v(xcore.xclk.master)=0
+VHOLD xcore.xclk.slave 0 {vdd}

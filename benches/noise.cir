@@ -18,5 +18,5 @@ VT2    T2_S 0 0
 VT1    T1_S 0 0
 VT0    T0_S 0 0
 
-* Divider started with P1 and Q1 high
-.nodeset v(xh.xdut.xcore.xclk.slave)={vdd} v(xh.xdut.xcore.xclk.master)=0
+* Divider held in the phase with P1 and Q1 high, as in held_clock.spice
+VHOLD xh.xdut.xcore.xclk.slave 0 {vdd}

@@ -128,21 +128,24 @@ def clock(slip_at=None, periods=40):
     return t, 3.3 * phase
 
 
-def test_regular_chopper_passes():
+def test_regular_chopper_has_no_slip():
     t, phase = clock()
-    assert measure.check_chopper(t, phase, PERIOD, 1.65, start=PERIOD / 4) == 40
+    assert measure.chopper_slips(t, phase, PERIOD, 1.65, start=PERIOD / 4) == 0
 
 
-def test_slipped_chopper_fails():
+def test_slipped_chopper_is_counted():
     t, phase = clock(slip_at=20.2)
-    with pytest.raises(MeasurementError, match="slipped"):
-        measure.check_chopper(t, phase, PERIOD, 1.65, start=PERIOD / 4)
+    assert measure.chopper_slips(t, phase, PERIOD, 1.65, start=PERIOD / 4) == 1
 
 
-def test_chopper_at_wrong_rate_fails():
+def test_chopper_at_wrong_rate_counts_every_period():
     t, phase = clock()
-    with pytest.raises(MeasurementError):
-        measure.check_chopper(t, phase, PERIOD / 2, 1.65)
+    assert measure.chopper_slips(t, phase, PERIOD / 2, 1.65) >= 39
+
+
+def test_stopped_chopper_counts_every_period():
+    t, _ = clock()
+    assert measure.chopper_slips(t, np.zeros_like(t), PERIOD, 1.65) == 39
 
 
 # -----------------------------------------------------------------------------
@@ -248,6 +251,21 @@ def test_read_vectors(tmp_path):
     data = measure.read_vectors(path)
     assert list(data) == ["time", "v(outp)"]
     assert data["v(outp)"][1] == 1.5
+
+
+def test_read_vectors_keeps_the_later_of_a_repeated_time(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v\n0 1\n1e-6 2\n1e-6 3\n2e-6 4\n")
+    data = measure.read_vectors(path)
+    assert list(data["time"]) == [0, 1e-6, 2e-6]
+    assert list(data["v"]) == [1, 3, 4]
+
+
+def test_read_vectors_refuses_time_running_backwards(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v\n0 1\n2e-6 2\n1e-6 3\n")
+    with pytest.raises(MeasurementError):
+        measure.read_vectors(path)
 
 
 @pytest.mark.parametrize("text", ["", "time v\n0 1\n1 x\n", "time v\n0 1 2\n", "time v\n0 nan\n1 1\n"])

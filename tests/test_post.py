@@ -105,13 +105,20 @@ def test_func_reports_the_worse_range(tmp_path, capsys, gains, expected):
     assert figures(capsys)["fs_error_pct"] == pytest.approx(expected, rel=1e-3)
 
 
-def test_func_refuses_a_slipped_chopper(tmp_path):
+def test_func_counts_a_slipped_chopper(tmp_path, capsys):
     func_folder(tmp_path)
     data = post.measure.read_vectors(tmp_path / "func.txt")
     write_vectors(tmp_path / "func.txt", {"time": data["time"], "v(outp)": data["v(outp)"],
                                           "v(outn)": data["v(outn)"]}, slip_at=1.1e-3)
-    with pytest.raises(MeasurementError, match="slipped"):
-        post.func(tmp_path)
+    post.func(tmp_path)
+    found = figures(capsys)
+    assert found["chopper_slips"] >= 1
+    assert found["fs_error_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_func_clean_chopper_has_no_slip(tmp_path, capsys):
+    post.func(func_folder(tmp_path))
+    assert figures(capsys)["chopper_slips"] == 0
 
 
 def test_func_refuses_a_run_without_chopper_phase(tmp_path):

@@ -37,6 +37,13 @@ def read_vectors(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds a value that is not finite")
+
+    # ngspice can write a time point twice at a breakpoint; the later row stands.
+    if names[0] == "time" and len(data) > 1:
+        step = np.diff(data[:, 0])
+        if np.any(step < 0):
+            raise MeasurementError(f"{path}: time runs backwards")
+        data = data[np.concatenate((step > 0, [True]))]
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
@@ -144,9 +151,10 @@ def crossing(t, v, level, rising=True, after=None):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
-def check_chopper(t, phase, period, level, start=0.0, tolerance=0.01):
-    """Refuse a run whose chopper phase slipped: every rising edge after `start` must
-    follow the one before by one period."""
+def chopper_slips(t, phase, period, level, start=0.0, tolerance=0.01):
+    """Count the chopper periods that slipped: rising edges after `start` that do not
+    follow the one before by one period. A phase with no regular edge at all counts
+    as a slip of every expected period."""
     t, phase = _check_wave(t, phase)
     edges = []
     after = start
@@ -157,15 +165,13 @@ def check_chopper(t, phase, period, level, start=0.0, tolerance=0.01):
             break
         edges.append(edge)
         after = edge + period / 4
+    expected = max(1, int((t[-1] - start) / period) - 1)
     if len(edges) < 2:
-        raise MeasurementError("the chopper phase has fewer than two rising edges")
+        return expected
     gaps = np.diff(edges)
-    bad = np.nonzero(np.abs(gaps - period) > tolerance * period)[0]
-    if bad.size:
-        index = bad[0]
-        raise MeasurementError(f"chopper phase slipped: rising edges at {edges[index]:.7g} s and "
-                               f"{edges[index + 1]:.7g} s are {gaps[index]:.4g} s apart, not {period:g} s")
-    return len(edges)
+    slips = int(np.count_nonzero(np.abs(gaps - period) > tolerance * period))
+    missing = max(0, expected - len(edges) - 1)
+    return slips + missing
 
 
 # -----------------------------------------------------------------------------

@@ -9,7 +9,7 @@ import re
 import sys
 
 from vasel import measure
-from vasel.post import CHOPPER, check_phase
+from vasel.post import CHOPPER, count_slips
 from vasel.measure import MeasurementError
 from vasel.spice import SimulationError, run_ngspice
 
@@ -114,8 +114,7 @@ def measure_points(header, netlist, root, gain, code, inputs, work):
     if "v(outp)" not in data or "v(outn)" not in data:
         raise MeasurementError(f"{work / 'points.txt'} lacks the outputs")
     t, v = data["time"], data["v(outp)"] - data["v(outn)"]
-    check_phase(data)
-    return [measure.period_mean(t, v, PERIOD, end - WINDOW, end) for end in ends]
+    return count_slips(data), [measure.period_mean(t, v, PERIOD, end - WINDOW, end) for end in ends]
 
 
 def main(argv=None):
@@ -136,9 +135,11 @@ def main(argv=None):
         # Trim at 27 C and 3.3 V, same process and sample
         trim_header = at_conditions(header, TRIM_TEMP, TRIM_VDD)
         gains = {}
+        total_slips = 0
         for gain, full_scale in RANGES.items():
-            low, high = measure_points(trim_header, netlist, root, gain, NOMINAL_CODE,
-                                       [-full_scale, full_scale], work / f"trim{gain}")
+            slips, (low, high) = measure_points(trim_header, netlist, root, gain, NOMINAL_CODE,
+                                                [-full_scale, full_scale], work / f"trim{gain}")
+            total_slips += slips
             gains[gain] = (high - low) / (2 * full_scale)
             print(f"gain {gain} at code {NOMINAL_CODE}, 27 C, 3.3 V: {gains[gain]:.5f}")
         code = choose_code(gains[80], gains[16])
@@ -147,12 +148,14 @@ def main(argv=None):
         # Full span at the corner with the code held
         for gain, full_scale in RANGES.items():
             inputs = span_inputs(full_scale)
-            outputs = measure_points(header, netlist, root, gain, code, inputs, work / f"span{gain}")
+            slips, outputs = measure_points(header, netlist, root, gain, code, inputs, work / f"span{gain}")
+            total_slips += slips
             errors = span_errors(inputs, outputs, gain)
             for value, error in zip([x for x in inputs if x], errors):
                 print(f"range {gain}, input {value * 1e3:+.2f} mV: {error:+.4f} %")
             print(f"gain_err_g{gain}_pct = {measure.worst([abs(e) for e in errors], 'max'):.4f}")
         print(f"trim_code = {code}")
+        print(f"chopper_slips = {total_slips}")
     except (SimulationError, MeasurementError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
