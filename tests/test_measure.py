@@ -207,6 +207,18 @@ def test_phase_margin_refuses_rhp_loop_read_as_plain():
         measure.phase_margin(frequency, loop)
 
 
+def test_phase_margin_decides_the_pole_count_from_the_start():
+    frequency, loop = rhp_loop()
+    assert measure.phase_margin(frequency, loop, rhp_poles=None) == \
+        pytest.approx(measure.phase_margin(frequency, loop, rhp_poles=1))
+    frequency, loop = two_pole(1e4, 10.0, 1e5)
+    assert measure.phase_margin(frequency, loop, rhp_poles=None) == \
+        pytest.approx(measure.phase_margin(frequency, loop))
+    frequency, loop = two_pole(1e4, 10.0, 1e5, sign=-1.0)
+    with pytest.raises(MeasurementError):
+        measure.phase_margin(frequency, loop, rhp_poles=None)
+
+
 def test_phase_margin_refuses_loop_without_crossover():
     frequency, loop = two_pole(1e4, 10.0, 1e5)
     with pytest.raises(MeasurementError):

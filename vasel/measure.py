@@ -195,6 +195,8 @@ def phase_margin(frequency, loop_gain, rhp_poles=0):
         raise MeasurementError("loop gain holds a value that is not finite")
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise MeasurementError("frequency must be positive and increasing")
+    if rhp_poles is None:
+        rhp_poles = 0 if abs(np.angle(loop_gain[0])) <= np.pi / 2 else 1
     if rhp_poles not in (0, 1):
         raise MeasurementError("only zero or one open-loop right-half-plane pole is handled")
 

@@ -234,9 +234,10 @@ def startup(folder):
 BENCHES = {
     "func": func, "ripple": ripple, "idle": idle, "startup": startup, "rrl_loop": rrl_loop,
     "loop": lambda folder: loop_gain(folder, "loop"),
-    # With CMC held, the output common mode drifts away slowly through the Gm2 taps,
-    # so the common-mode loop gain has one open-loop pole in the right half plane.
-    "cmfb": lambda folder: loop_gain(folder, "cmfb", rhp_poles=1),
+    # With CMC held, the output common mode can drift away slowly through the Gm2
+    # taps, which gives the common-mode loop gain one open-loop pole in the right
+    # half plane at some corners and none at others.
+    "cmfb": lambda folder: loop_gain(folder, "cmfb", rhp_poles=None),
 }
 
 

@@ -9,7 +9,9 @@ tails deliver slightly less current into the fold nodes, and the output
 branch moves the output common mode further up. That path has a gain of
 about one, so it drifts slowly while the CMFB is open. The closed loop is
 stable, because the CMFB loop gain (88 dB at 1 Hz) makes the one
-counterclockwise encirclement that such a pole needs. The bench reads the
-margin at its crossover with that pole stated, and the measurement refuses a
-loop whose phase does not rise from -180 degrees, so a plain sign error is
-still caught. The path itself is not removed in this cut.
+counterclockwise encirclement that such a pole needs. At ff_hot the path's
+gain is below one and the loop gain starts near -14 degrees with no such
+pole. The measurement takes the pole count from the starting phase, and it
+refuses a loop that starts near 180 degrees without the rising phase of one
+right-half-plane pole, so a plain sign error is still caught. The path itself
+is not removed in this cut.
