@@ -44,7 +44,8 @@ build/gmid/ff_85.csv: vasel/gmid.py vasel/spice.py | setup
 
 func: setup gmid
 	signoff sim signoff/vasel.toml func --corner tt
-	python3 -m vasel.plot func build/signoff/vasel.sim.func/spec/func/tt doc/func_tt.png
+	python3 -m vasel.plot func build/signoff/vasel.sim.func/spec/func/tt doc/func_tt.png \
+	  --run "signoff sim func --corner tt of commit $$(git rev-parse --short HEAD 2>/dev/null)"
 
 sim: setup
 	signoff sim signoff/vasel.toml $(BENCH) --corner $(CORNER)

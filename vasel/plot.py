@@ -11,7 +11,7 @@ from vasel.measure import MeasurementError
 from vasel.post import deck_params, need
 
 
-def func_plot(folder, target):
+def func_plot(folder, target, run=""):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -34,7 +34,8 @@ def func_plot(folder, target):
     axes[1].set_xlabel("Time (ms)")
     for axis in axes:
         axis.grid(True, linewidth=0.3)
-    figure.suptitle("func bench, schematic, tt 3.3 V 27 C: range 80 then range 16", fontsize=9)
+    title = "func bench, schematic, tt 3.3 V 27 C: range 80 then range 16"
+    figure.suptitle(f"{title}\n{run}" if run else title, fontsize=9)
     figure.tight_layout()
     target = pathlib.Path(target)
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -47,9 +48,10 @@ def main(argv=None):
     parser.add_argument("kind", choices=["func"])
     parser.add_argument("folder")
     parser.add_argument("target")
+    parser.add_argument("--run", default="", help="the run that made the waveform, for the title")
     arguments = parser.parse_args(argv)
     try:
-        func_plot(arguments.folder, arguments.target)
+        func_plot(arguments.folder, arguments.target, arguments.run)
     except MeasurementError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1

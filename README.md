@@ -38,7 +38,34 @@ The digital inputs are AVDD-level CMOS and may change at any time.
 
 ## 3 Results
 
-RESULTS
+The figures below come from one run of `.ci/run` on a clean clone of commit 2393ba9 (`signoff run signoff/vasel.toml`, whole), on the schematic with estimated junction areas and wire loads. Rows marked *signoff sim* were read from `signoff sim signoff/vasel.toml BENCH` runs of the same benches and cells at each corner, because that CI run had not reached them when this table was written, and the same holds for mismatch samples 6 to 10 of the trim rows. Nothing here is drawn or extracted yet, and nothing comes from a model. A row marked *open* stands in `signoff/pending` with its reason.
+
+The specification's rows gave the following.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| func_tt, func_corners: settled full-scale error, both ranges, RRL on, code 8 (%) | 1.5 max | 0.135 | 0.521 | 0.524 | met |
+| noise_g80: white noise at gain 80, 20 kHz, .noise estimate (nV/rtHz) | 30 max | 18.43 | 18.16 | 18.77 | met, stretch (20) met |
+| gain_err_g80: after trim, full span, nominal sample (%) | 0.5 max | 0.109 | 0.239 | 0.665 | open: the ff_hot run slipped 121 chopper periods |
+| gain_err_g16: after trim, full span, nominal sample (%) | 0.5 max | 0.018 | 0.073 | 0.092 | met |
+| pm_g16: main loop at gain 16, 20 pF per output (deg) | 50 min | 88.9 | 89.1 | 88.7 | met |
+| pm_cmfb: output common-mode loop (deg) | 50 min | 108.1 | 107.2 | 111.3 | met (signoff sim) |
+| pm_rrl: ripple reduction loop, worse range (deg) | 60 min | 85.5 | 85.8 | 86.6 | met (signoff sim); its slip row is open |
+| startup: bias within 5% after AVDD ramps of 1 us and 1 ms (us) | 50 max | 1.64 | 2.13 | 1.38 | met (signoff sim) |
+| idd: supply current, whole chopper periods (uA) | 300 max | 164.5 | | | met (signoff sim) |
+
+The figures of the mismatch run (ten fixed-seed samples) are the following.
+
+| Row | Limit | Samples | Worst | Status |
+|---|---|---|---|---|
+| offset_rrl_on: input-referred offset, RRL on, worse range (uV) | 50 max | 10 at tt | 134 (tt sample 1) | open |
+| ripple_reduction: RRL off over RRL on at 40 kHz, worse range (dB) | 30 min | 10 at each corner | 4.8 (tt sample 7) | open |
+| gain_err_g80_mc: after trim, full span (%) | 0.5 max | 10 at tt | 0.129 (samples 1 to 5) | met on samples 1 to 5 |
+| gain_err_g16_mc: after trim, full span (%) | 0.5 max | 10 at tt | 0.139 (samples 1 to 5) | met on samples 1 to 5 |
+
+The noise figure is a .noise estimate with the choppers held in phase 1 and the RRL off. The channel term of every held switch in deep triode is replaced by 4kT times its conductance (the raw figure, with the kit's negative channel terms, reads about 1 nV/rtHz lower). The offset and ripple rows miss because of a step that CH1 and CH1F edge charge leaves on the outputs at every chopper edge. The RRL cannot null it, so the RRL-on ripple has a floor of about 190 to 850 uV at 40 kHz, and the sample with the smallest offset reduces its ripple by only 4.8 dB. The divide-by-two slips chopper periods at the default reltol in several runs (most at ff_hot). Each bench that runs the choppers counts the slips, and a row of its own holds the count at zero.
+
+The output of the func bench at tt is shown in `doc/func_tt.png`.
 
 ## 4 Getting started
 
