@@ -59,11 +59,15 @@ test: pytest pending signoff
 pytest: setup gmid
 	python3 -m pytest -q tests
 
+# The configurations run side by side, each with its own log, so that the
+# block configurations do not wait behind the longest run of vasel.toml.
 signoff: setup gmid
-	@set -e; for config in $(CONFIGS); do \
-	  echo "=== signoff run signoff/$$config.toml"; \
-	  signoff run signoff/$$config.toml; \
-	done
+	@mkdir -p build
+	@set -u; pids=""; for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml > build/signoff_$$config.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "=== signoff run signoff/$$config.toml"; cat build/signoff_$$config.log; done; \
+	exit $$status
 
 pending:
 	@echo "=== signoff/pending"

@@ -9,14 +9,15 @@
 * -----------------------------------------------------------------------------
 * Timeline
 * -----------------------------------------------------------------------------
-* The RRL runs from power-up in range 80, and its window opens 0.65 ms after
-* enable, six RRL time constants at the slowest corner. Disabling the RRL
+* The RRL runs from power-up in range 80, and its window opens 0.6 ms after
+* enable, six RRL time constants at the slowest corner (crossover near 1.6 kHz
+* at ss_cold). Disabling the RRL
 * clears its integrator, so the RRL-off windows follow it after the main loop
 * has settled, and range 16 is then measured off and on in the same way.
 
-.param t_window=50u
-.param t_on80=0.75m t_off80=0.9m t_range=0.9m t_off16=1.05m t_on16=1.75m
-.param t_enable80=50u t_enable16=1.05m
+.param t_window=25u
+.param t_on80=0.675m t_off80=0.775m t_range=0.775m t_off16=0.875m t_on16=1.5m
+.param t_enable80=50u t_enable16=0.875m
 
 XH AVDD VD CLK_S RANGE_S RRL_S T3_S T2_S T1_S T0_S OUTP OUTN harness
 
@@ -39,7 +40,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(xh.xdut.xcore.p1)
-tran 20n 1.75m 0 50n
+tran 20n 1.5m 0 50n
 wrdata ripple.txt v(outp) v(outn) v(xh.xdut.xcore.p1)
 .endc
 .end

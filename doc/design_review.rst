@@ -47,7 +47,7 @@ The findings are listed in the order in which they were raised.
        decides it, and the RRL-on floor I_e (T/2)/Cs had no budget.
      - high
      - Cs 8 pF, Cint 40 pF, Gm3 input pair of 400 um2, CH3 with dummies,
-       RRL-on windows 0.65 ms after enable, each sample's RRL-off and RRL-on
+       RRL-on windows 0.6 ms after enable, each sample's RRL-off and RRL-on
        ripple printed. The ripple bench runs at the default reltol of 1e-3,
        not 1e-5: a run at 1e-5 did not finish in 30 minutes, and on two
        mismatch samples at tt reltol 1e-3 and 1e-4 agree within 1% in RRL-on

@@ -38,7 +38,7 @@ The digital inputs are AVDD-level CMOS and may change at any time.
 
 ## 3 Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 2393ba9 (`signoff run signoff/vasel.toml`, whole), on the schematic with estimated junction areas and wire loads. Rows marked *signoff sim* were read from `signoff sim signoff/vasel.toml BENCH` runs of the same benches and cells at each corner, because that CI run had not reached them when this table was written, and the same holds for mismatch samples 6 to 10 of the trim rows. Nothing here is drawn or extracted yet, and nothing comes from a model. A row marked *open* stands in `signoff/pending` with its reason.
+The figures below come from one run of `.ci/run` on a clean clone of commit 2393ba9 (`signoff run signoff/vasel.toml`, whole), on the schematic with estimated junction areas and wire loads. Rows marked *signoff sim* were read from `signoff sim signoff/vasel.toml BENCH` runs of the same benches and cells at each corner, because that CI run had not reached them when this table was written, and the same holds for mismatch samples 6 to 10 of the trim rows. The ripple bench of that commit ran 1.75 ms with 50 us windows; it now runs 1.5 ms with 25 us windows, each RRL-on window still opening six RRL time constants after enable at ss_cold. Nothing here is drawn or extracted yet, and nothing comes from a model. A row marked *open* stands in `signoff/pending` with its reason.
 
 The specification's rows gave the following.
 
