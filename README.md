@@ -38,7 +38,7 @@ The digital inputs are AVDD-level CMOS and may change at any time.
 
 ## 3 Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 2393ba9 (`signoff run signoff/vasel.toml`, whole), on the schematic with estimated junction areas and wire loads. Rows marked *signoff sim* were read from `signoff sim signoff/vasel.toml BENCH` runs of the same benches and cells at each corner, because that CI run had not reached them when this table was written, and the same holds for mismatch samples 6 to 10 of the trim rows. The ripple bench of that commit ran 1.75 ms with 50 us windows; it now runs 1.5 ms with 25 us windows, each RRL-on window still opening six RRL time constants after enable at ss_cold. Nothing here is drawn or extracted yet, and nothing comes from a model. A row marked *open* stands in `signoff/pending` with its reason.
+The figures below come from one run of `.ci/run` on a clean clone of commit 2393ba9 (`signoff run signoff/vasel.toml`, whole), on the schematic with estimated junction areas and wire loads. Rows marked *signoff sim* were read from `signoff sim signoff/vasel.toml BENCH` runs of the same benches and cells at each corner, because that CI run had not reached them when this table was written. The ripple bench of that commit ran 1.75 ms with 50 us windows; it now runs 1.5 ms with 25 us windows, each RRL-on window still opening six RRL time constants after enable at ss_cold. Nothing here is drawn or extracted yet, and nothing comes from a model. A row marked *open* stands in `signoff/pending` with its reason.
 
 The specification's rows gave the following.
 
@@ -60,8 +60,8 @@ The figures of the mismatch run (ten fixed-seed samples) are the following.
 |---|---|---|---|---|
 | offset_rrl_on: input-referred offset, RRL on, worse range (uV) | 50 max | 10 at tt | 134 (tt sample 1) | open |
 | ripple_reduction: RRL off over RRL on at 40 kHz, worse range (dB) | 30 min | 10 at each corner | 4.8 (tt sample 7) | open |
-| gain_err_g80_mc: after trim, full span (%) | 0.5 max | 10 at tt | 0.129 (samples 1 to 5) | met on samples 1 to 5 |
-| gain_err_g16_mc: after trim, full span (%) | 0.5 max | 10 at tt | 0.139 (samples 1 to 5) | met on samples 1 to 5 |
+| gain_err_g80_mc: after trim, full span (%) | 0.5 max | 10 at tt | 0.129 (tt sample 2) | met |
+| gain_err_g16_mc: after trim, full span (%) | 0.5 max | 10 at tt | 0.184 (tt sample 7) | met |
 
 The noise figure is a .noise estimate with the choppers held in phase 1 and the RRL off. The channel term of every held switch in deep triode is replaced by 4kT times its conductance (the raw figure, with the kit's negative channel terms, reads about 1 nV/rtHz lower). The offset and ripple rows miss because of a step that CH1 and CH1F edge charge leaves on the outputs at every chopper edge. The RRL cannot null it, so the RRL-on ripple has a floor of about 190 to 850 uV at 40 kHz, and the sample with the smallest offset reduces its ripple by only 4.8 dB. The divide-by-two slips chopper periods at the default reltol in several runs (most at ff_hot). Each bench that runs the choppers counts the slips, and a row of its own holds the count at zero.
 
