@@ -59,7 +59,7 @@ The figures of the mismatch run (ten fixed-seed samples) are the following.
 | Row | Limit | Samples | Worst | Status |
 |---|---|---|---|---|
 | offset_rrl_on: input-referred offset, RRL on, worse range (uV) | 50 max | 10 at tt | 134 (tt sample 1) | open |
-| ripple_reduction: RRL off over RRL on at 40 kHz, worse range (dB) | 30 min | 10 at each corner | 4.8 (tt sample 7) | open |
+| ripple_reduction: RRL off over RRL on at 40 kHz, worse range (dB) | 30 min | 10 at each corner | -33.3 (ff_hot sample 7, a run whose divider slipped), 4.8 at tt (sample 7) | open |
 | gain_err_g80_mc: after trim, full span (%) | 0.5 max | 10 at tt | 0.129 (tt sample 2) | met |
 | gain_err_g16_mc: after trim, full span (%) | 0.5 max | 10 at tt | 0.184 (tt sample 7) | met |
 
