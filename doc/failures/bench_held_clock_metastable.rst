@@ -9,3 +9,5 @@ held showed the held latch of the divide-by-two at its metastable point
 were half on and out of step with CH1. The node sets of the held-clock
 benches named only one output of each latch. They now set both outputs of
 both latches, which starts the divider in the phase with P1 and Q1 high.
+
+The figures are from signoff sim runs of the loop, cmfb and noise benches at each corner and from one operating-point deck of the whole amplifier, all on the schematic.

@@ -15,3 +15,5 @@ that the bench had not counted as held, because it carries the fold current
 and sits at 5.5 mV against a fixed 5 mV limit. A switch is now held when its
 VDS is below 5% of its overdrive, which is deep triode, where the channel
 noise is 4kT times its conductance.
+
+The figures are from signoff sim runs of the noise bench at tt on the schematic.

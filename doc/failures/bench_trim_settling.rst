@@ -10,3 +10,5 @@ was also read low, so the code was chosen one step high. The points are now
 ordered -FS, 0, +FS so that no step is larger than full scale, and each point
 at gain 80 settles for 450 us (about ten time constants). The next run read
 -0.109% and -0.104% at the two ends and kept code 8.
+
+The figures are from two signoff sim runs of the trim bench at tt (nominal sample) on the schematic.

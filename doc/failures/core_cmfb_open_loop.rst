@@ -15,3 +15,5 @@ pole. The measurement takes the pole count from the starting phase, and it
 refuses a loop that starts near 180 degrees without the rising phase of one
 right-half-plane pole, so a plain sign error is still caught. The path itself
 is not removed in this cut.
+
+The figures are from signoff sim runs of the cmfb bench at each corner on the schematic.

@@ -20,3 +20,5 @@ about 6 degrees of common-mode margin on the way, which the larger capacitors
 cover. The inner loop now crosses near 1.1 MHz with 65 degrees differential
 and 56 degrees common mode at tt, and at least 55 degrees at ss_cold and
 ff_hot. The main loop crossover moved from 18.9 kHz to 17.8 kHz.
+
+The figures are from the block's own bench runs on the schematic; no layout or model of the block existed.

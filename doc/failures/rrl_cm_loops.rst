@@ -21,3 +21,5 @@ fixed mirror. The rrl_cm bench reads the common-mode impedance of the
 control nodes from 30 kHz to 30 MHz. Its peaking was about 5 dB with 4 pF
 and the full-sink loop, 1 dB with 4 pF and the trimmed sink, and is now 0 dB
 at tt and ss_cold and 0.05 dB at ff_hot.
+
+The figures are from the block's own bench runs on the schematic; no layout or model of the block existed.

@@ -29,3 +29,5 @@ mismatch between each CB1 load and its sink (up to 16 nA over the samples)
 then leaks into the integrator as that current times the high-time
 difference over the period, 0.6 pA per ns at 16 nA. The clocks from clkgen
 must therefore keep the P1 and P2 high times equal within about 1 ns.
+
+The figures are from the block's own bench runs on the schematic; no layout or model of the block existed.

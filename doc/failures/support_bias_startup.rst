@@ -14,3 +14,5 @@ about 1.6 us after the end of the 1 us ramp, and the 1 ms ramp holds the
 kick until the core runs near 1.4 V. A copy of the cell without its three
 kick devices stays below 10 pA on both ramps, so the start-up is what brings
 the core up in the support_startup bench.
+
+The figures are from the block's own bench runs on the schematic; no layout or model of the block existed.

@@ -24,3 +24,5 @@ copies of each other (about 15 ns gap), and the RC delays use a 95 kohm
 resistor so that they do not load the gate that drives them. The clkgen
 bench sets reltol 1e-4. Any other transient bench that contains clkgen must
 do the same.
+
+The figures are from the block's own bench runs on the schematic; no layout or model of the block existed.

@@ -14,3 +14,5 @@ Every string resistor is now 8 um wide, and each section has about one head
 per 4 kohm (Ra and Rb from 4 kohm units, Rc from eighteen 4 kohm units and
 one of 1.7 kohm). The gain at code 8 now reads 80.00, 80.00 and 80.02 at tt,
 ss_cold and ff_hot.
+
+The figures are from the block's own bench runs on the schematic; no layout or model of the block existed.
