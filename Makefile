@@ -10,7 +10,7 @@ CONFIGS := vasel core support rrl
 CORNER  ?= tt
 BENCH   ?= func
 
-.PHONY: all setup gmid func sim test pytest signoff pending clean
+.PHONY: all setup gmid func sim test pytest signoff pending crossings clean
 
 all: test
 
@@ -59,15 +59,32 @@ test: pytest pending signoff
 pytest: setup gmid
 	python3 -m pytest -q tests
 
-# The configurations run side by side, each with its own log, so that the
-# block configurations do not wait behind the longest run of vasel.toml.
+# The configurations run one after another, because each signoff run already
+# uses every core and more ngspice processes than cores only stretch the runs.
 signoff: setup gmid
-	@mkdir -p build
-	@set -u; pids=""; for config in $(CONFIGS); do \
-	  signoff run signoff/$$config.toml > build/signoff_$$config.log 2>&1 & pids="$$pids $$!"; \
-	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do echo "=== signoff run signoff/$$config.toml"; cat build/signoff_$$config.log; done; \
-	exit $$status
+	@set -u; status=0; for config in $(CONFIGS); do \
+	  echo "=== signoff run signoff/$$config.toml"; \
+	  signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
+
+# -----------------------------------------------------------------------------
+# Crossings, outside CI
+# -----------------------------------------------------------------------------
+# Each block's shortest bench at the crossings of the ranges, one
+# configuration after another, each log kept in build/crossings.
+
+CROSSINGS := ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
+
+crossings: setup gmid
+	@mkdir -p build/crossings
+	@set -u; status=0; \
+	for job in "core core_op" "support support_bias support_fbnet support_clkgen" "rrl rrl_gain"; do \
+	  set -- $$job; config=$$1; shift; \
+	  echo "=== crossings of $$config: $$*"; \
+	  signoff sim crossings/$$config.toml $$* --corner $(CROSSINGS) --samples 0 \
+	    --out build/crossings/$$config > build/crossings/$$config.log 2>&1 || status=1; \
+	  grep -E '^(row|Not a)' build/crossings/$$config.log || true; \
+	done; exit $$status
 
 pending:
 	@echo "=== signoff/pending"

@@ -280,26 +280,59 @@ def test_idle_current(tmp_path, capsys):
     assert figures(capsys)["idd_ua"] == pytest.approx(185.0, rel=2e-3)
 
 
+def startup_columns(t, ramp_end, tau_bias, tau_cm):
+    """Bias current and common modes that settle exponentially after the ramp."""
+    rise = lambda tau: np.where(t < ramp_end, 0.0, 1 - np.exp(-(t - ramp_end) / tau))
+    return {"time": t, "ibias": 2e-6 * rise(tau_bias), "outcm": 1.65 * rise(tau_cm),
+            "gm3out": 1.08 * rise(tau_cm / 2), "gm3in": 1.5 * rise(tau_cm / 4)}
+
+
 @pytest.mark.parametrize("taus, expected", [((2e-6, 8e-6), 8e-6), ((8e-6, 2e-6), 8e-6)])
 def test_startup_worse_ramp(tmp_path, capsys, taus, expected):
     params = {}
     for ramp, tau in zip(("fast", "slow"), taus):
-        ramp_end = 10e-6
         t = np.linspace(0, 200e-6, 20001)
-        current = np.where(t < ramp_end, 0.0, 2e-6 * (1 - np.exp(-(t - ramp_end) / tau)))
-        write_vectors(tmp_path / f"startup_{ramp}.txt", {"time": t, "ibias": current})
+        write_vectors(tmp_path / f"startup_{ramp}.txt", startup_columns(t, 10e-6, tau, 5e-6))
         params[f"t_ramp_{ramp}"] = "10u"
     write_deck(tmp_path, params)
     post.startup(tmp_path)
     assert figures(capsys)["start_us"] == pytest.approx(expected * math.log(20) * 1e6, rel=0.01)
 
 
+@pytest.mark.parametrize("taus, expected", [((3e-6, 12e-6), 12e-6), ((12e-6, 3e-6), 12e-6)])
+def test_startup_common_mode_worse_ramp(tmp_path, capsys, taus, expected):
+    params = {}
+    for ramp, tau in zip(("fast", "slow"), taus):
+        t = np.linspace(0, 200e-6, 20001)
+        write_vectors(tmp_path / f"startup_{ramp}.txt", startup_columns(t, 10e-6, 1e-6, tau))
+        params[f"t_ramp_{ramp}"] = "10u"
+    write_deck(tmp_path, params)
+    post.startup(tmp_path)
+    found = figures(capsys)
+    assert found["outcm_us"] == pytest.approx(expected * math.log(1.65 / 20e-3) * 1e6, rel=0.01)
+    assert found["gm3out_us"] == pytest.approx(expected / 2 * math.log(1.08 / 20e-3) * 1e6, rel=0.01)
+    assert found["gm3in_us"] == pytest.approx(expected / 4 * math.log(1.5 / 20e-3) * 1e6, rel=0.01)
+
+
 def test_startup_dead_bias_fails(tmp_path):
     t = np.linspace(0, 100e-6, 1001)
     for ramp in ("fast", "slow"):
-        write_vectors(tmp_path / f"startup_{ramp}.txt", {"time": t, "ibias": np.zeros_like(t)})
-    write_deck(tmp_path, {"t_ramp_fast": "1u", "t_ramp_slow": "1m"})
+        columns = startup_columns(t, 1e-6, 1e-6, 1e-6)
+        columns["ibias"] = np.zeros_like(t)
+        write_vectors(tmp_path / f"startup_{ramp}.txt", columns)
+    write_deck(tmp_path, {"t_ramp_fast": "1u", "t_ramp_slow": "1u"})
     with pytest.raises(MeasurementError):
+        post.startup(tmp_path)
+
+
+def test_startup_missing_common_mode_fails(tmp_path):
+    t = np.linspace(0, 100e-6, 1001)
+    for ramp in ("fast", "slow"):
+        columns = startup_columns(t, 1e-6, 1e-6, 1e-6)
+        del columns["gm3in"]
+        write_vectors(tmp_path / f"startup_{ramp}.txt", columns)
+    write_deck(tmp_path, {"t_ramp_fast": "1u", "t_ramp_slow": "1u"})
+    with pytest.raises(MeasurementError, match="gm3in"):
         post.startup(tmp_path)
 
 

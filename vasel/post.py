@@ -211,24 +211,37 @@ def idle(folder):
     emit("idd_ua", -measure.period_mean(data["time"], data["i(vdd)"], PERIOD, end - window, end) * 1e6)
 
 
+# Start-up tolerances: the bias current to 5% of its own final value, which
+# the specification's row names, and each common mode to 20 mV of its own.
+STARTUP_SIGNALS = (("ibias", "start", None), ("outcm", "outcm", 20e-3), ("gm3out", "gm3out", 20e-3),
+                   ("gm3in", "gm3in", 20e-3))
+STARTUP_FINAL = 2 * PERIOD
+
+
 def startup(folder):
-    """Time from AVDD at its final value to the bias current within 5% of its own final value."""
+    """Time from AVDD at its final value until the bias current and every common mode have settled."""
     params = deck_params(folder / "run.sp")
-    times = []
+    times = {figure: [] for _, figure, _ in STARTUP_SIGNALS}
     for ramp in ("fast", "slow"):
         (ramp_end,) = need(params, f"t_ramp_{ramp}")
         data = measure.read_vectors(folder / f"startup_{ramp}.txt")
-        if "time" not in data or "ibias" not in data:
-            raise MeasurementError(f"startup_{ramp}.txt lacks time or ibias")
-        t, current = data["time"], np.abs(data["ibias"])
-        tail = t >= t[-1] - 10e-6
-        final = float(current[tail].mean())
-        if final <= 0:
-            raise MeasurementError(f"bias current is zero at the end of the {ramp} ramp")
-        settled = measure.settle_time(t, current, final, 0.05 * final, ramp_end)
-        emit(f"start_{ramp}_us", (settled - ramp_end) * 1e6)
-        times.append((settled - ramp_end) * 1e6)
-    emit("start_us", measure.worst(times, "max"))
+        for name, figure, tolerance in STARTUP_SIGNALS:
+            if "time" not in data or name not in data:
+                raise MeasurementError(f"startup_{ramp}.txt lacks time or {name}")
+            t = data["time"]
+            wave = np.abs(data[name]) if name == "ibias" else data[name]
+            if t[-1] - STARTUP_FINAL <= ramp_end:
+                raise MeasurementError(f"the {ramp} run ends before its final value can be read")
+            final = measure.period_mean(t, wave, PERIOD, t[-1] - STARTUP_FINAL, t[-1])
+            if name == "ibias":
+                if final <= 0:
+                    raise MeasurementError(f"bias current is zero at the end of the {ramp} ramp")
+                tolerance = 0.05 * final
+            settled = measure.settle_time(t, wave, final, tolerance, ramp_end)
+            emit(f"{figure}_{ramp}_us", (settled - ramp_end) * 1e6)
+            times[figure].append((settled - ramp_end) * 1e6)
+    for _, figure, _ in STARTUP_SIGNALS:
+        emit(f"{figure}_us", measure.worst(times[figure], "max"))
 
 
 BENCHES = {

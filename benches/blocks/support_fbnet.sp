@@ -55,7 +55,8 @@ alter vs16 dc = $supply
 op
 let tapcm16_dev_mv = 1000*abs((v(fbp) + v(fbn))/2 - 0.6)
 let fb_offset16_uv = 1e6*abs(v(fbp) - v(fbn))
-print tapcm16_dev_mv fb_offset16_uv
+let fb_offset16_signed_uv = 1e6*(v(fbp) - v(fbn))
+print tapcm16_dev_mv fb_offset16_uv fb_offset16_signed_uv
 
 * -----------------------------------------------------------------------------
 * Gains at code 8
