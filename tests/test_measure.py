@@ -98,6 +98,48 @@ def test_tone_phase_tells_sign():
 # Settling and crossings
 # -----------------------------------------------------------------------------
 
+def edge_sawtooth(t, step, slope, origin=0.0):
+    """A step of +step at each chopper edge of one sign and -step at the other, on a triangle."""
+    phase = ((t - origin) / PERIOD) % 1.0
+    square = np.where(phase < 0.5, step / 2, -step / 2)
+    triangle = slope * PERIOD * np.where(phase < 0.5, phase - 0.25, 0.75 - phase)
+    return 1.65 + square + triangle
+
+
+@pytest.mark.parametrize("step", [1e-3, -1e-3, 8e-6])
+def test_edge_steps_of_a_sawtooth(step):
+    t = np.linspace(0, 20 * PERIOD, 200001)
+    v = edge_sawtooth(t, step, 40.0, origin=3e-6)
+    phase, folded = measure.fold(t, v, PERIOD, 5 * PERIOD, 20 * PERIOD, origin=3e-6)
+    rising, falling = measure.edge_steps(phase, folded, PERIOD, guard=0.5e-6)
+    assert rising == pytest.approx(step, rel=0.02, abs=2e-8)
+    assert falling == pytest.approx(-step, rel=0.02, abs=2e-8)
+    assert abs(folded.mean()) < 1e-9
+
+
+def test_fold_origin_decides_which_edge_is_first():
+    t = np.linspace(0, 12 * PERIOD, 120001)
+    v = edge_sawtooth(t, 1e-3, 0.0)
+    phase, folded = measure.fold(t, v, PERIOD, 0, 12 * PERIOD, origin=PERIOD / 2)
+    rising, falling = measure.edge_steps(phase, folded, PERIOD, guard=0.5e-6)
+    assert rising == pytest.approx(-1e-3, rel=0.02)
+    assert falling == pytest.approx(1e-3, rel=0.02)
+
+
+def test_fold_refuses_a_window_without_a_period():
+    t = np.linspace(0, 2 * PERIOD, 2001)
+    with pytest.raises(MeasurementError):
+        measure.fold(t, np.zeros_like(t), PERIOD, 0.2 * PERIOD, 1.1 * PERIOD, origin=0.0)
+    with pytest.raises(MeasurementError):
+        measure.fold(t, np.zeros_like(t), PERIOD, 0, 3 * PERIOD, origin=0.0)
+
+
+def test_edge_steps_refuse_a_guard_with_no_ramp():
+    phase = np.arange(100) * PERIOD / 100
+    with pytest.raises(MeasurementError):
+        measure.edge_steps(phase, np.zeros(100), PERIOD, guard=PERIOD / 4)
+
+
 def test_settle_time_of_exponential():
     t = np.linspace(0, 100e-6, 20001)
     v = 1 - np.exp(-t / 10e-6)

@@ -190,6 +190,19 @@ def test_ripple_offset_sign_is_magnitude(tmp_path, capsys):
     assert found["offset_uv"] == pytest.approx(12.0, rel=1e-3)
 
 
+@pytest.mark.parametrize("step", [50e-6, -50e-6])
+def test_ripple_edge_step_at_the_chopper_edges(tmp_path, capsys, step):
+    ripple_folder(tmp_path, (1e-3, 1e-5, 1e-3, 1e-5))
+    t = np.linspace(0, 2e-3, 80001)
+    phase = (((t - 2e-6) / PERIOD) % 1.0) < 0.5
+    v = 30e-6 * np.where(t < 1.4e-3, 80, 16) + np.where(phase, step / 2, -step / 2)
+    write_vectors(tmp_path / "ripple.txt", {"time": t, "v(outp)": 1.65 + v / 2, "v(outn)": 1.65 - v / 2})
+    post.ripple(tmp_path)
+    found = figures(capsys)
+    assert found["edge_step80_uv"] == pytest.approx(abs(step) * 1e6, rel=0.02)
+    assert found["edge_step16_uv"] == pytest.approx(abs(step) * 1e6, rel=0.02)
+
+
 def test_ripple_garbled_file(tmp_path):
     ripple_folder(tmp_path, (1e-3, 1e-5, 1e-3, 1e-5))
     text = (tmp_path / "ripple.txt").read_text().splitlines()
@@ -339,3 +352,57 @@ def test_startup_missing_common_mode_fails(tmp_path):
 def test_main_reports_failure(tmp_path, capsys):
     assert post.main(["idle", "--folder", str(tmp_path)]) == 1
     assert "missing deck" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# clockstop
+# -----------------------------------------------------------------------------
+
+CLOCKSTOP_PARAMS = {"t_stop": "0.4m", "t_restart": "1.4m", "t_end": "1.6m"}
+
+
+def clockstop_folder(tmp_path, trip=50e-6, back=30e-6, excursion=0.2, residue=0.0):
+    t = np.linspace(0, 1.6e-3, 64001)
+    stop, restart = 0.4e-3, 1.4e-3
+    enable = 3.3 * ((t < stop + trip) | (t > restart + back))
+    control = np.where(t < stop + trip, 20e-3, residue)
+    v = np.where((t > stop) & (t < restart), excursion * np.sin(np.pi * (t - stop) / 1e-3), 0.0)
+    columns = {"time": t, "v(outp)": 1.65 + v / 2, "v(outn)": 1.65 - v / 2,
+               "v(xh.xdut.xcore.en)": enable, "control": control}
+    write_vectors(tmp_path / "clockstop.txt", columns)
+    write_deck(tmp_path, CLOCKSTOP_PARAMS)
+    return tmp_path
+
+
+def test_clockstop_figures(tmp_path, capsys):
+    post.clockstop(clockstop_folder(tmp_path))
+    found = figures(capsys)
+    assert found["outmax_v"] == pytest.approx(0.2, rel=1e-3)
+    assert found["watchdog_us"] == pytest.approx(50.0, abs=0.1)
+    assert found["enable_back_us"] == pytest.approx(30.0, abs=0.1)
+    assert found["restart_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert found["chopper_slips"] == 0
+
+
+def test_clockstop_negative_excursion_is_a_magnitude(tmp_path, capsys):
+    post.clockstop(clockstop_folder(tmp_path, excursion=-0.7, residue=-3e-3))
+    found = figures(capsys)
+    assert found["outmax_v"] == pytest.approx(0.7, rel=1e-3)
+    assert found["restart_mv"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_clockstop_watchdog_that_never_trips_fails(tmp_path):
+    clockstop_folder(tmp_path, trip=2e-3)
+    with pytest.raises(MeasurementError):
+        post.clockstop(tmp_path)
+
+
+def test_clockstop_missing_enable_fails(tmp_path):
+    clockstop_folder(tmp_path)
+    lines = (tmp_path / "clockstop.txt").read_text().splitlines()
+    names = lines[0].split()
+    keep = [index for index, name in enumerate(names) if name != "v(xh.xdut.xcore.en)"]
+    rows = [" ".join(line.split()[index] for index in keep) for line in lines]
+    (tmp_path / "clockstop.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasurementError, match="lacks"):
+        post.clockstop(tmp_path)

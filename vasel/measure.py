@@ -117,6 +117,46 @@ def peak_to_peak(t, v, start, stop):
 
 
 # -----------------------------------------------------------------------------
+# Folding over the chopper period
+# -----------------------------------------------------------------------------
+
+def fold(t, v, period, start, stop, origin, points=1000):
+    """Mean waveform over whole periods, phase zero at `origin` (a reference edge), its mean removed."""
+    t, v = _check_wave(t, v)
+    if points < 8:
+        raise MeasurementError("a fold needs at least 8 points per period")
+    first = origin + math.ceil((start - origin) / period - 1e-9) * period
+    count = math.floor((stop - first) / period * (1 + 1e-9))
+    if count < 1:
+        raise MeasurementError(f"window {start:g} to {stop:g} s holds no whole period from {origin:g} s")
+    grid, values = _resample(t, v, first, first + count * period, points, period)
+    folded = values[:-1].reshape(count, points).mean(axis=0)
+    phase = np.arange(points) * period / points
+    return phase, folded - folded.mean()
+
+
+def edge_steps(phase, folded, period, guard):
+    """Jumps of a folded wave at phase 0 and half a period, each from straight lines fitted
+    to the quarter period on either side of the edge, `guard` seconds away from it."""
+    phase = np.asarray(phase, dtype=float)
+    folded = np.asarray(folded, dtype=float)
+    span = period / 4 - guard
+    if span <= guard:
+        raise MeasurementError("the guard leaves no ramp to fit beside the edge")
+    steps = []
+    for edge in (0.0, period / 2):
+        offset = (phase - edge + period / 2) % period - period / 2
+        before = (offset > -span) & (offset < -guard)
+        after = (offset > guard) & (offset < span)
+        if np.count_nonzero(before) < 3 or np.count_nonzero(after) < 3:
+            raise MeasurementError("too few points beside an edge")
+        left = np.polyfit(offset[before], folded[before], 1)
+        right = np.polyfit(offset[after], folded[after], 1)
+        steps.append(float(right[1] - left[1]))
+    return steps
+
+
+# -----------------------------------------------------------------------------
 # Settling and crossings
 # -----------------------------------------------------------------------------
 

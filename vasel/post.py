@@ -141,13 +141,28 @@ def ripple(folder):
         ripple_off, _ = measure.tone(t, v, FCH, off_end - window, off_end)
         ripple_on, _ = measure.tone(t, v, FCH, on_end - window, on_end)
         offset = measure.period_mean(t, v, PERIOD, on_end - window, on_end) / gain
+        steps = rrl_on_edge_steps(data, t, v, on_end - window, on_end)
         emit(f"ripple_off{gain}_uv", ripple_off * 1e6)
         emit(f"ripple_on{gain}_uv", ripple_on * 1e6)
         emit(f"offset{gain}_uv", offset * 1e6)
+        emit(f"edge_step{gain}_uv", max(abs(step) for step in steps) * 1e6)
         offsets.append(abs(offset) * 1e6)
         reductions.append(measure.reduction_db(ripple_off, ripple_on))
     emit("offset_uv", measure.worst(offsets, "max"))
     emit("reduction_db", measure.worst(reductions, "min"))
+
+
+# The ramps beside a chopper edge are fitted from 0.5 us away from it, past
+# the dead time, the CH2 overlap and the blanking window.
+EDGE_GUARD = 0.5e-6
+
+
+def rrl_on_edge_steps(data, t, v, start, stop):
+    """Output steps at the P1 rising and falling edges, from the output folded over the window."""
+    phase = data[CHOPPER]
+    origin = measure.crossing(t, phase, 0.5 * float(phase.max()), rising=True, after=start - PERIOD)
+    folded_phase, folded = measure.fold(t, v, PERIOD, start, stop, origin)
+    return measure.edge_steps(folded_phase, folded, PERIOD, EDGE_GUARD)
 
 
 def loop_gain(folder, name, rhp_poles=0):
@@ -211,6 +226,30 @@ def idle(folder):
     emit("idd_ua", -measure.period_mean(data["time"], data["i(vdd)"], PERIOD, end - window, end) * 1e6)
 
 
+def clockstop(folder):
+    """Output excursion, watchdog delay and the RRL's restart across a stopped CLK."""
+    params = deck_params(folder / "run.sp")
+    stop, restart, end = need(params, "t_stop", "t_restart", "t_end")
+    data = measure.read_vectors(folder / "clockstop.txt")
+    for name in ("v(xh.xdut.xcore.en)", "control"):
+        if name not in data:
+            raise MeasurementError(f"clockstop.txt lacks {name}")
+    running = data["time"] < stop
+    emit("chopper_slips", count_slips({name: values[running] for name, values in data.items()}), digits=3)
+    t, v = differential(data)
+
+    stopped = (t >= stop) & (t <= end)
+    emit("outmax_v", float(np.max(np.abs(v[stopped]))))
+    enable = data["v(xh.xdut.xcore.en)"]
+    level = 0.5 * float(enable.max())
+    emit("watchdog_us", (measure.crossing(t, enable, level, rising=False, after=stop) - stop) * 1e6)
+    emit("enable_back_us", (measure.crossing(t, enable, level, rising=True, after=restart) - restart) * 1e6)
+    before = (t >= restart - 10e-6) & (t <= restart)
+    if np.count_nonzero(before) < 2:
+        raise MeasurementError("too few points before the restart")
+    emit("restart_mv", float(np.max(np.abs(data["control"][before]))) * 1e3)
+
+
 # Start-up tolerances: the bias current to 5% of its own final value, which
 # the specification's row names, and each common mode to 20 mV of its own.
 STARTUP_SIGNALS = (("ibias", "start", None), ("outcm", "outcm", 20e-3), ("gm3out", "gm3out", 20e-3),
@@ -246,6 +285,7 @@ def startup(folder):
 
 BENCHES = {
     "func": func, "ripple": ripple, "idle": idle, "startup": startup, "rrl_loop": rrl_loop,
+    "clockstop": clockstop,
     "loop": lambda folder: loop_gain(folder, "loop"),
     # With CMC held, the output common mode can drift away slowly through the Gm2
     # taps, which gives the common-mode loop gain one open-loop pole in the right
