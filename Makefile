@@ -10,7 +10,7 @@ CONFIGS := vasel core support rrl
 CORNER  ?= tt
 BENCH   ?= func
 
-.PHONY: all setup gmid func sim test pytest signoff pending crossings clean
+.PHONY: all setup gmid func sim test pytest signoff pending crossings ripple-tolerance clean
 
 all: test
 
@@ -85,6 +85,19 @@ crossings: setup gmid
 	    --out build/crossings/$$config > build/crossings/$$config.log 2>&1 || status=1; \
 	  grep -E '^(row|Not a)' build/crossings/$$config.log || true; \
 	done; exit $$status
+
+# -----------------------------------------------------------------------------
+# Ripple tolerance, outside CI
+# -----------------------------------------------------------------------------
+# The ripple figures of one finished ripple run (RUN, a run folder such as
+# build/signoff/vasel.sim.ripple/spec/ripple/tt_sample_5) again at tighter
+# reltol, against the reltol 1e-5 run.
+
+RUN ?=
+
+ripple-tolerance: setup
+	@test -n "$(RUN)" || { echo "make ripple-tolerance needs RUN=<ripple run folder>" >&2; exit 1; }
+	python3 -m vasel.tolerance $(RUN) build/tolerance --reltol 1e-4 --reltol 1e-5
 
 pending:
 	@echo "=== signoff/pending"

@@ -121,17 +121,19 @@ def peak_to_peak(t, v, start, stop):
 # -----------------------------------------------------------------------------
 
 def fold(t, v, period, start, stop, origin, points=1000):
-    """Mean waveform over whole periods, phase zero at `origin` (a reference edge), its mean removed."""
+    """Mean waveform over the whole periods of a window, phase zero at `origin` (a reference
+    edge, anywhere in time), its mean removed. The window need not start on the edge."""
     t, v = _check_wave(t, v)
     if points < 8:
         raise MeasurementError("a fold needs at least 8 points per period")
-    first = origin + math.ceil((start - origin) / period - 1e-9) * period
-    count = math.floor((stop - first) / period * (1 + 1e-9))
-    if count < 1:
-        raise MeasurementError(f"window {start:g} to {stop:g} s holds no whole period from {origin:g} s")
-    grid, values = _resample(t, v, first, first + count * period, points, period)
-    folded = values[:-1].reshape(count, points).mean(axis=0)
+    start, stop = whole_periods(start, stop, period)
+    if start < t[0] - 1e-15 or stop > t[-1] + 1e-15:
+        raise MeasurementError(f"window {start:g} to {stop:g} s is outside the waveform")
+    count = int(round((stop - start) / period))
     phase = np.arange(points) * period / points
+    first = start + (origin + phase - start) % period
+    times = first[None, :] + period * np.arange(count)[:, None]
+    folded = np.interp(times, t, v).mean(axis=0)
     return phase, folded - folded.mean()
 
 

@@ -1,0 +1,54 @@
+# =============================================================================
+# test_tolerance.py : reltol comparison of ripple runs
+# =============================================================================
+
+import pytest
+
+from vasel import tolerance
+from vasel.measure import MeasurementError
+from vasel.spice import SimulationError
+
+DECK = """* ripple
+.option seed=7
+.options reltol=1e-4
+.control
+tran 20n 1m
+.endc
+.end
+"""
+
+
+def test_reltol_replaces_the_deck_setting():
+    deck = tolerance.with_reltol(DECK, 1e-5)
+    assert ".options reltol=1e-05" in deck
+    assert ".options reltol=1e-4" not in deck
+    assert deck.index(".options reltol=1e-05") < deck.index(".control")
+
+
+def test_reltol_needs_a_control_section():
+    with pytest.raises(SimulationError):
+        tolerance.with_reltol("* no control\n.end\n", 1e-5)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_compare_takes_the_largest_difference_in_both_orders(order):
+    names = tolerance.COMPARED
+    reference = {name: 10.0 for name in names}
+    runs = [dict(reference, ripple_on80_uv=12.5), dict(reference, ripple_on80_uv=9.0)]
+    runs = [runs[index] for index in order]
+    differences = tolerance.compare(runs + [reference], reference)
+    assert differences["ripple_on80_uv"] == pytest.approx(2.5)
+    assert differences["offset16_uv"] == 0
+
+
+def test_compare_refuses_a_missing_figure():
+    reference = {name: 1.0 for name in tolerance.COMPARED}
+    broken = dict(reference)
+    del broken["edge_step16_uv"]
+    with pytest.raises(MeasurementError):
+        tolerance.compare([broken, reference], reference)
+
+
+def test_missing_run_folder_fails(tmp_path, capsys):
+    assert tolerance.main([str(tmp_path / "none"), str(tmp_path / "out"), "--reltol", "1e-5"]) == 1
+    assert "tolerance:" in capsys.readouterr().err

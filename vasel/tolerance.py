@@ -1,0 +1,98 @@
+# =============================================================================
+# tolerance.py : ripple figures of one run at tighter tolerances
+# =============================================================================
+# A finished ripple run folder holds the whole deck of its sample (kit header,
+# seed and cells). Its copies are run again with .options reltol set, and the
+# ripple figures of every run are compared with those of the tightest.
+
+import argparse
+import contextlib
+import io
+import pathlib
+import shutil
+import subprocess
+import sys
+
+from vasel import post
+from vasel.measure import MeasurementError
+from vasel.spice import SimulationError, read_figures
+
+COMPARED = ("ripple_off80_uv", "ripple_on80_uv", "ripple_off16_uv", "ripple_on16_uv",
+            "offset80_uv", "offset16_uv", "edge_step80_uv", "edge_step16_uv")
+
+
+def with_reltol(deck, reltol):
+    """The deck with its .options reltol replaced or added ahead of its control section."""
+    lines = [line for line in deck.splitlines() if not line.lower().startswith(".options reltol")]
+    for index, line in enumerate(lines):
+        if line.strip().lower() == ".control":
+            return "\n".join(lines[:index] + [f".options reltol={reltol:g}"] + lines[index:]) + "\n"
+    raise SimulationError("the deck has no .control section")
+
+
+def ripple_figures(folder):
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        post.ripple(pathlib.Path(folder))
+    return read_figures(output.getvalue())
+
+
+def rerun(source, target, reltol):
+    """Copy a run folder and run its deck again at another reltol."""
+    source, target = pathlib.Path(source), pathlib.Path(target)
+    if target.exists():
+        shutil.rmtree(target)
+    shutil.copytree(source, target)
+    (target / "ripple.txt").unlink()
+    deck = target / "run.sp"
+    deck.write_text(with_reltol(deck.read_text(), reltol))
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not installed") from error
+    log = result.stdout + result.stderr
+    (target / "run.log").write_text(log)
+    if result.returncode != 0 or any(line.lstrip().lower().startswith(("error", "fatal"))
+                                     for line in log.splitlines()):
+        raise SimulationError(f"ngspice failed in {target}, see run.log")
+    return target
+
+
+def compare(figures, reference):
+    """Largest difference of each compared figure from the reference run's."""
+    differences = {}
+    for name in COMPARED:
+        values = [run[name] for run in figures if name in run]
+        if name not in reference or len(values) != len(figures):
+            raise MeasurementError(f"figure {name} is missing from a run")
+        differences[name] = max(abs(value - reference[name]) for value in values)
+    return differences
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="ripple figures of one run at tighter tolerances")
+    parser.add_argument("folder", help="a finished ripple run folder")
+    parser.add_argument("out", help="folder for the runs at each reltol")
+    parser.add_argument("--reltol", type=float, action="append", required=True,
+                        help="a reltol to run at; the smallest is the reference")
+    arguments = parser.parse_args(argv)
+    try:
+        folder = pathlib.Path(arguments.folder)
+        runs = {"as run": folder}
+        for reltol in sorted(arguments.reltol, reverse=True):
+            runs[f"reltol {reltol:g}"] = rerun(folder, pathlib.Path(arguments.out) / f"reltol_{reltol:g}", reltol)
+        figures = {label: ripple_figures(run) for label, run in runs.items()}
+        reference = figures[f"reltol {min(arguments.reltol):g}"]
+        for label, values in figures.items():
+            print(label + ": " + ", ".join(f"{name} {values[name]:.3f}" for name in COMPARED))
+        differences = compare(list(figures.values()), reference)
+        for name, difference in differences.items():
+            print(f"{name}_spread_uv = {difference:.3f}")
+    except (SimulationError, MeasurementError, OSError) as error:
+        print(f"tolerance: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
