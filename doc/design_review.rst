@@ -119,3 +119,91 @@ The findings are listed in the order in which they were raised.
        phases drive CH2N and CH2P only.
      - ``rrl_ie`` block bench over mismatch samples, ripple row
        ``ripple_reduction``
+
+2. Findings on the first cut
+============================
+
+The first cut was measured as netlists and waveforms and its revised plan was
+read again. The findings below carry on the numbering of the plan's. A case
+marked *not built* has no fix in the circuit yet and stands in
+``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - A step at every chopper edge sets the RRL-on floor and most of the
+       offset. The ripple bench now folds the RRL-on output over the chopper
+       period and prints the step at each edge. The ten samples at tt give
+       steps of 0.38 to 1.32 mV and offsets of 6.6 to 134 uV.
+     - high
+     - *not built*: the blanking window B with the FA-FB and LA-LB shorts,
+       dummies clocked with their main switches, and the well and MIM
+       bottom-plate capacitances in the schematics.
+     - figures ``edge_step80_uv`` and ``edge_step16_uv`` of the ripple bench,
+       rows ``offset_rrl_on`` and ``ripple_reduction``, the folded plot
+       ``doc/ripple_fold_tt.png``
+   * - R11
+     - Blanking by a long CH2N/CH2P overlap adds an offset after the
+       demodulator.
+     - high
+     - The CH2 overlap stays at 18 ns, so no blanking is done by it.
+       *not built*: the fold-node and load shorts.
+     - clock rows ``clk_overlap_fall`` and ``clk_overlap_rise`` (10 to 30 ns)
+   * - R12
+     - The string's common-mode drop times the tap-ratio mismatch gave
+       22 uV sigma of offset at gain 16.
+     - high
+     - Every string unit is 16 um wide at twice the length, four times the
+       area, which gives 10.9 uV sigma over the ten samples at tt.
+     - row ``fbnet_offset_g16_sigma`` of ``signoff/support.toml`` (at most
+       15 uV sigma), ``doc/failures/fbnet_string_offset.rst``
+   * - R13
+     - The divide-by-two slips chopper periods at the default reltol.
+     - high
+     - *not built*: slow state nodes. The benches still count the slipped
+       periods in rows of their own, and func runs at reltol 1e-4.
+     - rows ``chopper_*`` of ``signoff/vasel.toml``
+   * - R14
+     - A chopper clock straight from the bench would break the I_e budget.
+     - high
+     - CLK stays at 2 fch with the divider. *not built*: the row on the P1 and
+       P2 high-time difference at 40% and 60% CLK duty.
+     - row ``clk_duty`` (49.9 to 50.1%) at 50% CLK duty only
+   * - R15
+     - The NMOS fold cascodes keep 0.10 to 0.16 V of margin near +FS at gain 80
+       at ff_hot.
+     - high
+     - *not built*: the cascode reference and a row on each cascode's margin.
+     - row ``core_headroom`` of ``signoff/core.toml`` (at zero input), trim
+       row ``gain_err_g80`` at ff_hot
+   * - R16
+     - A two-period range hold is too short.
+     - medium
+     - *not built*: the range hold of at least 0.3 ms.
+     - the func bench prints ``ripple_after_range_uv`` without a hold
+   * - R17
+     - Some benches break the verification rules.
+     - medium
+     - The startup bench now runs with CLK running and the RRL enabled from
+       power-up, and prints the settling of the bias, the output common mode
+       and both Gm3 common modes. *not built*: the holding source in
+       ``benches/held_clock.spice`` and ``benches/noise.cir`` is still there,
+       and rrl_ie is still clocked by ideal pulses.
+     - rows ``startup``, ``startup_output_cm``, ``startup_gm3_output_cm`` and
+       ``startup_gm3_input_cm``, ``tests/test_post.py``
+   * - R18
+     - The ripple row needs uV accuracy that was never shown, and CI ran more
+       ngspice processes than cores.
+     - high
+     - The configurations run one after another, each signoff run on every
+       core, and ``.ci/run`` prints its wall time and the CPU-minutes that
+       ngspice used. ``make ripple-tolerance`` reruns one ripple run at
+       reltol 1e-4 and 1e-5. *not run*: the comparison itself.
+     - the CI log, ``tests/test_tolerance.py``
