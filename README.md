@@ -38,32 +38,30 @@ The digital inputs are AVDD-level CMOS and may change at any time.
 
 ## 3 Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 2393ba9 (`signoff run signoff/vasel.toml`, whole), on the schematic with estimated junction areas and wire loads. Rows marked *signoff sim* were read from `signoff sim signoff/vasel.toml BENCH` runs of the same benches and cells at each corner, because that CI run had not reached them when this table was written. The ripple bench of that commit ran 1.75 ms with 50 us windows; it now runs 1.5 ms with 25 us windows, each RRL-on window still opening six RRL time constants after enable at ss_cold. Nothing here is drawn or extracted yet, and nothing comes from a model. A row marked *open* stands in `signoff/pending` with its reason.
+The figures below come from one `signoff run signoff/vasel.toml` of commit 00eb496's design on this 8-core machine (31 minutes, 224 CPU-minutes), on the schematic with estimated junction areas and wire loads. Nothing here is drawn or extracted yet, and nothing comes from a model. A row marked *open* stands in `signoff/pending` with its reason.
 
 The specification's rows gave the following.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+| Row | Limit | Least | Worst | Where | Status |
 |---|---|---|---|---|---|
-| func_tt, func_corners: settled full-scale error, both ranges, RRL on, code 8 (%) | 1.5 max | 0.135 | 0.521 | 0.524 | met |
-| noise_g80: white noise at gain 80, 20 kHz, .noise estimate (nV/rtHz) | 30 max | 18.43 | 18.16 | 18.77 | met, stretch (20) met |
-| gain_err_g80: after trim, full span, nominal sample (%) | 0.5 max | 0.109 | 0.239 | 0.665 | open: the ff_hot run slipped 121 chopper periods |
-| gain_err_g16: after trim, full span, nominal sample (%) | 0.5 max | 0.018 | 0.073 | 0.092 | met |
-| pm_g16: main loop at gain 16, 20 pF per output (deg) | 50 min | 88.9 | 89.1 | 88.7 | met |
-| pm_cmfb: output common-mode loop (deg) | 50 min | 108.1 | 107.2 | 111.3 | met (signoff sim) |
-| pm_rrl: ripple reduction loop, worse range (deg) | 60 min | 85.5 | 85.8 | 86.6 | met (signoff sim); its slip row is open |
-| startup: bias within 5% after AVDD ramps of 1 us and 1 ms (us) | 50 max | 1.64 | 2.13 | 1.38 | met (signoff sim) |
-| idd: supply current, whole chopper periods (uA) | 300 max | 164.5 | | | met (signoff sim) |
+| func_tt, func_corners: settled full-scale error, both ranges, RRL on, code 8 (%) | 1.5 max | 0.135 | 0.524 | ff_hot | met |
+| noise_g80: white noise at gain 80, 20 kHz, .noise estimate (nV/rtHz) | 30 max | 18.17 | 18.77 | ff_hot | met, stretch (20) met |
+| offset_rrl_on: input-referred offset, RRL on, ten samples (uV) | 50 max | 10.2 | 119.4 | tt sample 8 | open |
+| ripple_reduction: RRL off over RRL on at 40 kHz, ten samples at each corner (dB) | 30 min | | -25.8 | ff_hot sample 7 | open (5.1 dB worst at tt) |
+| gain_err_g80: after trim, nominal sample (%) | 0.5 max | 0.109 | 0.654 | ff_hot | open |
+| gain_err_g16: after trim, nominal sample (%) | 0.5 max | 0.017 | 0.088 | ff_hot | met |
+| gain_err_g80_mc, gain_err_g16_mc: after trim, ten samples at tt (%) | 0.5 max | | 0.152, 0.372 | samples 2 and 5 | met |
+| pm_g16: main loop at gain 16, 20 pF per output (deg) | 50 min | | 88.3 | ff_hot | met |
+| pm_cmfb: output common-mode loop (deg) | 50 min | | 107.2 | ss_cold | met |
+| pm_rrl: ripple reduction loop, worse range (deg) | 60 min | | 85.5 | tt | met, its slip row open |
+| startup: bias within 5% after AVDD ramps of 1 us and 1 ms (us) | 50 max | 1.47 | 2.24 | ss_cold | met |
+| idd: supply current, whole chopper periods (uA) | 300 max | | 164.5 | tt | met |
 
-The figures of the mismatch run (ten fixed-seed samples) are the following.
+The startup bench runs with CLK running and the RRL enabled from power-up. Its own rows give 35.3 us for the output common mode and 67.5 us for the Gm3 output common mode (both met), and 124.3 us for the Gm3 input common mode at ss_cold against 100 us (open).
 
-| Row | Limit | Samples | Worst | Status |
-|---|---|---|---|---|
-| offset_rrl_on: input-referred offset, RRL on, worse range (uV) | 50 max | 10 at tt | 134 (tt sample 1) | open |
-| ripple_reduction: RRL off over RRL on at 40 kHz, worse range (dB) | 30 min | 10 at each corner | -33.3 (ff_hot sample 7, a run whose divider slipped), 4.8 at tt (sample 7) | open |
-| gain_err_g80_mc: after trim, full span (%) | 0.5 max | 10 at tt | 0.129 (tt sample 2) | met |
-| gain_err_g16_mc: after trim, full span (%) | 0.5 max | 10 at tt | 0.184 (tt sample 7) | met |
+The noise figure is a .noise estimate with the choppers held in phase 1 and the RRL off, and the channel term of every held switch in deep triode is replaced by 4kT times its conductance. The offset and ripple rows miss because of a step that the ripple bench measures at every chopper edge of the RRL-on output, 0.38 to 1.32 mV on the ten samples at tt. The RRL cannot null a step, and the sample with the smallest RRL-off ripple reduces it by only 5.1 dB at tt. The divide-by-two slips chopper periods at the default reltol in several runs (most at ff_hot), and each bench that runs the choppers counts them in a row of its own.
 
-The noise figure is a .noise estimate with the choppers held in phase 1 and the RRL off. The channel term of every held switch in deep triode is replaced by 4kT times its conductance (the raw figure, with the kit's negative channel terms, reads about 1 nV/rtHz lower). The offset and ripple rows miss because of a step that CH1 and CH1F edge charge leaves on the outputs at every chopper edge. The RRL cannot null it, so the RRL-on ripple has a floor of about 190 to 850 uV at 40 kHz, and the sample with the smallest offset reduces its ripple by only 4.8 dB. The divide-by-two slips chopper periods at the default reltol in several runs (most at ff_hot). Each bench that runs the choppers counts the slips, and a row of its own holds the count at zero.
+The feedback string's units are now 16 um wide, which gives a tap offset of 10.9 uV sigma at gain 16 over the ten samples (22.4 uV with the former 8 um units), from `signoff sim signoff/support.toml support_fbnet --corner tt`.
 
 The output of the func bench at tt is shown in `doc/func_tt.png`.
 
@@ -74,9 +72,9 @@ The two commands below do all the set-up on a fresh machine with the kit, ngspic
 | Command | What it does |
 |---|---|
 | `make func` | the main job: the func bench at tt (power-up, full scale in both ranges, a range change, RRL on), with a plot of the output in `doc/func_tt.png` |
-| `make test` | the tests: pytest, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make test` | the tests: pytest, the pending list, then `signoff run` on every configuration in `signoff/`, one after another |
 
-While working, `make sim BENCH=ripple CORNER=ss_cold` runs one bench at one corner.
+While working, `make sim BENCH=ripple CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges (configurations in `crossings/`), and `make ripple-tolerance RUN=<ripple run folder>` runs one ripple run again at reltol 1e-4 and 1e-5.
 
 ## 5 Sign-off
 
