@@ -11,6 +11,15 @@ from vasel.measure import MeasurementError
 from vasel.post import CHOPPER, PERIOD, deck_params, differential, need
 
 
+def save(figure, target, title, run):
+    figure.suptitle(f"{title}\n{run}" if run else title, fontsize=9)
+    figure.tight_layout()
+    target = pathlib.Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target, dpi=90)
+    print(f"plot written to {target}")
+
+
 def func_plot(folder, target, run=""):
     import matplotlib
     matplotlib.use("Agg")
@@ -35,12 +44,7 @@ def func_plot(folder, target, run=""):
     for axis in axes:
         axis.grid(True, linewidth=0.3)
     title = "func bench, schematic, tt 3.3 V 27 C: range 80 then range 16"
-    figure.suptitle(f"{title}\n{run}" if run else title, fontsize=9)
-    figure.tight_layout()
-    target = pathlib.Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target, dpi=90)
-    print(f"plot written to {target}")
+    save(figure, target, title, run)
 
 
 def fold_plot(runs, target, run="", gain=80):
@@ -67,12 +71,7 @@ def fold_plot(runs, target, run="", gain=80):
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     title = f"ripple bench, RRL on, range {gain}, folded over one chopper period"
-    figure.suptitle(f"{title}\n{run}" if run else title, fontsize=9)
-    figure.tight_layout()
-    target = pathlib.Path(target)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target, dpi=90)
-    print(f"plot written to {target}")
+    save(figure, target, title, run)
 
 
 def labelled(text):
