@@ -40,7 +40,17 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(xh.xdut.xcore.p1)
+
+* VDS and VDSAT of the four fold cascodes
+save @m.xh.xdut.xcore.xfcsum.xmcnp.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xh.xdut.xcore.xfcsum.xmcnp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+save @m.xh.xdut.xcore.xfcsum.xmcnn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xh.xdut.xcore.xfcsum.xmcnn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+save @m.xh.xdut.xcore.xfcsum.xmcpp.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xh.xdut.xcore.xfcsum.xmcpp.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save @m.xh.xdut.xcore.xfcsum.xmcpn.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xh.xdut.xcore.xfcsum.xmcpn.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 tran 20n 2.1m 0 50n
-wrdata func.txt v(outp) v(outn) v(xh.xdut.xcore.p1)
+let margin_np = abs(@m.xh.xdut.xcore.xfcsum.xmcnp.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xh.xdut.xcore.xfcsum.xmcnp.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let margin_nn = abs(@m.xh.xdut.xcore.xfcsum.xmcnn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xh.xdut.xcore.xfcsum.xmcnn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let margin_pp = abs(@m.xh.xdut.xcore.xfcsum.xmcpp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xh.xdut.xcore.xfcsum.xmcpp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let margin_pn = abs(@m.xh.xdut.xcore.xfcsum.xmcpn.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xh.xdut.xcore.xfcsum.xmcpn.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+wrdata func.txt v(outp) v(outn) v(xh.xdut.xcore.p1) margin_np margin_nn margin_pp margin_pn
 .endc
 .end

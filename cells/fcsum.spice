@@ -53,14 +53,17 @@ XSND     CSP     Q2      FB      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0
 * NMOS cascodes
 * -----------------------------------------------------------------------------
 
-* 4 uA, gm/ID 16 at L 2 (0.18 uA/um), L 2 for the loop gain
-XMCNP    GNP     VCN     CSP     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=22    L=2    ad=6.38   as=6.38   pd=44.58   ps=44.58
-XMCNN    GNN     VCN     CSN     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=22    L=2    ad=6.38   as=6.38   pd=44.58   ps=44.58
+* 4 uA, gm/ID 18 at L 2 (0.06 uA/um). The width keeps VDSAT low, because
+* at ff_hot the output NMOS gate falls to about 0.84 V while the fold nodes
+* rise with the PTAT bias.
+XMCNP    GNP     VCN     CSP     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=66    L=2    ad=19.14  as=19.14  pd=132.6   ps=132.6
+XMCNN    GNN     VCN     CSN     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=66    L=2    ad=19.14  as=19.14  pd=132.6   ps=132.6
 
-* Gate: half-size replica over 275k, which puts the fold nodes near 0.55 V
-* and tracks the sink drop
-XMCNR    VCN     VCN     RCN     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=11    L=2    ad=3.19   as=3.19   pd=22.58   ps=22.58
-XRCN     RCN     AVSS    AVSS    sky130_fd_pr__res_high_po w=0.35 l=275.01
+* Gate: half-size replica over 268k. The fold nodes sit near 0.53 V at tt
+* and 0.68 V at ff_hot, which splits the ff_hot headroom between the sinks
+* and these cascodes.
+XMCNR    VCN     VCN     RCN     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=33    L=2    ad=9.57   as=9.57   pd=66.58   ps=66.58
+XRCN     RCN     AVSS    AVSS    sky130_fd_pr__res_high_po w=0.35 l=268
 
 * -----------------------------------------------------------------------------
 * PMOS loads and CH2P

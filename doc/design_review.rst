@@ -177,12 +177,16 @@ marked *not built* has no fix in the circuit yet and stands in
        P2 high-time difference at 40% and 60% CLK duty.
      - row ``clk_duty`` (49.9 to 50.1%) at 50% CLK duty only
    * - R15
-     - The NMOS fold cascodes keep 0.10 to 0.16 V of margin near +FS at gain 80
-       at ff_hot.
+     - The NMOS fold cascodes run out of headroom at ff_hot. The fold nodes
+       follow the PTAT bias current to 0.69 V while the output NMOS gate
+       falls to 0.84 V, and the func bench read -0.003 V of margin at +FS.
      - high
-     - *not built*: the cascode reference and a row on each cascode's margin.
-     - row ``core_headroom`` of ``signoff/core.toml`` (at zero input), trim
-       row ``gain_err_g80`` at ff_hot
+     - The cascodes are three times as wide and the replica resistor is
+       268k, which gives 0.049 V at ff_hot and 0.293 V at tt. The
+       full-scale error at ff_hot fell from 0.524 % to 0.227 %.
+     - row ``fold_cascode_margin`` (at least 0.03 V, func bench, every
+       corner), trim row ``gain_err_g80`` at ff_hot,
+       ``doc/failures/fcsum_cascode_headroom.rst``
    * - R16
      - A two-period range hold is too short.
      - medium

@@ -82,12 +82,17 @@ FUNC_PARAMS = {"fs80": "24.3m", "fs16": "60m", "t_window": "50u", "t_pos80": "0.
                "t_neg80": "0.8m", "t_range": "0.8m", "t_pos16": "1.6m", "t_neg16": "2m"}
 
 
-def func_folder(tmp_path, gain80=80.0, gain16=16.0, ripple=0.0):
+def func_folder(tmp_path, gain80=80.0, gain16=16.0, ripple=0.0, dips=()):
     t = np.linspace(0, 2e-3, 40001)
     levels = [(0.4e-3, gain80 * 0.0243), (0.8e-3, -gain80 * 0.0243), (1.2e-3, -gain16 * 0.0243),
               (1.6e-3, gain16 * 0.06), (2.1e-3, -gain16 * 0.06)]
     v = steps(t, levels) + ripple * np.cos(2 * np.pi * post.FCH * t)
-    write_vectors(tmp_path / "func.txt", {"time": t, "v(outp)": 1.65 + v / 2, "v(outn)": 1.65 - v / 2})
+    vectors = {"time": t, "v(outp)": 1.65 + v / 2, "v(outn)": 1.65 - v / 2}
+    for device in post.CASCODES:
+        vectors[device] = np.full(t.size, 0.3)
+    for device, end, margin in dips:
+        vectors[device][(t > end - 60e-6) & (t <= end)] = margin
+    write_vectors(tmp_path / "func.txt", vectors)
     write_deck(tmp_path, FUNC_PARAMS)
     return tmp_path
 
@@ -105,11 +110,33 @@ def test_func_reports_the_worse_range(tmp_path, capsys, gains, expected):
     assert figures(capsys)["fs_error_pct"] == pytest.approx(expected, rel=1e-3)
 
 
+def test_func_cascode_margin(tmp_path, capsys):
+    post.func(func_folder(tmp_path))
+    assert figures(capsys)["fold_cas_margin_v"] == pytest.approx(0.3, rel=1e-6)
+
+
+@pytest.mark.parametrize("dips, expected", [
+    ((("margin_nn", 0.8e-3, 0.05), ("margin_pp", 2e-3, 0.12)), 0.05),
+    ((("margin_nn", 0.8e-3, 0.12), ("margin_pp", 2e-3, -0.05)), -0.05)])
+def test_func_cascode_margin_takes_the_smallest(tmp_path, capsys, dips, expected):
+    post.func(func_folder(tmp_path, dips=dips))
+    assert figures(capsys)["fold_cas_margin_v"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_func_refuses_a_run_without_cascode_margins(tmp_path):
+    func_folder(tmp_path)
+    data = post.measure.read_vectors(tmp_path / "func.txt")
+    del data["margin_pn"]
+    write_vectors(tmp_path / "func.txt", data)
+    with pytest.raises(MeasurementError):
+        post.func(tmp_path)
+
+
 def test_func_counts_a_slipped_chopper(tmp_path, capsys):
     func_folder(tmp_path)
     data = post.measure.read_vectors(tmp_path / "func.txt")
-    write_vectors(tmp_path / "func.txt", {"time": data["time"], "v(outp)": data["v(outp)"],
-                                          "v(outn)": data["v(outn)"]}, slip_at=1.1e-3)
+    del data[post.CHOPPER]
+    write_vectors(tmp_path / "func.txt", data, slip_at=1.1e-3)
     post.func(tmp_path)
     found = figures(capsys)
     assert found["chopper_slips"] >= 1

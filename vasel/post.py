@@ -17,6 +17,7 @@ from vasel.measure import MeasurementError
 FCH = 40e3
 PERIOD = 1 / FCH
 CHOPPER = "v(xh.xdut.xcore.p1)"
+CASCODES = ("margin_np", "margin_nn", "margin_pp", "margin_pn")
 
 # Slips are counted once AVDD, the bias and the divider have come up, because
 # the divider has no reset and its first periods after power-up are not yet
@@ -120,6 +121,15 @@ def func(folder):
         print(f"point {name}: {settled:.6f} V against {expected:.6f} V, {error:.3f} %")
         errors.append(error)
     emit("fs_error_pct", measure.worst(errors, "max"))
+
+    margins = []
+    for name, _, _ in points:
+        (end,) = need(params, f"t_{name}")
+        for device in CASCODES:
+            if device not in data:
+                raise MeasurementError(f"func.txt has no column {device}")
+            margins.append(measure.period_mean(t, data[device], PERIOD, end - window, end))
+    emit("fold_cas_margin_v", measure.worst(margins, "min"))
 
     (change,) = need(params, "t_range")
     start = change + 0.5e-3
