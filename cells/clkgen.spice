@@ -6,9 +6,9 @@
 * Gates
 * -----------------------------------------------------------------------------
 
-.subckt clkgen_inv A Y AVDD AVSS wn=1 wp=2
-XMN Y A AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W={wn} L=0.5 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XMP Y A AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W={wp} L=0.5 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.subckt clkgen_inv A Y AVDD AVSS wn=1 wp=2 l=0.5
+XMN Y A AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W={wn} L={l} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMP Y A AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W={wp} L={l} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends clkgen_inv
 
 .subckt clkgen_nor2 A B Y AVDD AVSS
@@ -24,6 +24,23 @@ XMNB Y   B mid  AVSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4
 XMPA Y   A AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPB Y   B AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends clkgen_nand2
+
+.subckt clkgen_nand3 A B C Y AVDD AVSS
+XMNA mida A AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNB midb B mida AVSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNC Y    C midb AVSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPA Y    A AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB Y    B AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPC Y    C AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends clkgen_nand3
+
+* Tristate inverter with long data devices, for the slow state nodes
+.subckt clkgen_tinv A Y ON OFF AVDD AVSS
+XMND nd A  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNE Y  ON nd   AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPD pd A  AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPE Y  OFF pd  AVDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends clkgen_tinv
 
 * RC delay of the phase feedback. The poly resistor and MIM capacitor hold
 * the delay within about 25% over the corners, better than a chain of
@@ -54,42 +71,49 @@ XMP3 AVSS  clkin clky AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.5
 * Divide by two
 * -----------------------------------------------------------------------------
 
-* Master and slave enables never overlap. Each waits for an RC-delayed copy
-* of the other, which leaves a gap of about 15 ns.
-XICK clkin clkbuf AVDD AVSS clkgen_inv wn=1 wp=2
+XICK clkin ck  AVDD AVSS clkgen_inv wn=1 wp=2
+XICB ck    ckb AVDD AVSS clkgen_inv wn=1 wp=2
 
-XNS  clkin  mlate slavenor  AVDD AVSS clkgen_nor2
-XNM  clkbuf slate masternor AVDD AVSS clkgen_nor2
+* Master follows the inverse of the slave while CLK is low, and the slave
+* takes the master's value while CLK is high. Each state node carries 1 pF
+* and is charged by long devices, so that it needs about 1 us to swing and
+* the transient step control resolves every transition. A latch on small
+* gate capacitance was flipped by the solver at long steps with its inputs
+* held.
+XMD  slaver  master ckb ck  AVDD AVSS clkgen_tinv
+XMK  masterb master ck  ckb AVDD AVSS clkgen_tinv
+XSD  masterc slave  ck  ckb AVDD AVSS clkgen_tinv
+XSK  slaveb  slave  ckb ck  AVDD AVSS clkgen_tinv
 
-XIMB masternor masteroff AVDD AVSS clkgen_inv wn=1 wp=2
-XIMC masteroff masteron  AVDD AVSS clkgen_inv wn=1 wp=2
-XISB slavenor  slaveoff  AVDD AVSS clkgen_inv wn=1 wp=2
-XISC slaveoff  slaveon   AVDD AVSS clkgen_inv wn=1 wp=2
+XCM  master AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCS  slave  AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
-XLM  masteron mlate AVDD AVSS clkgen_delay lr=200
-XLS  slaveon  slate AVDD AVSS clkgen_delay lr=200
+* restoring stages
+XRM  master  masterb AVDD AVSS clkgen_inv wn=0.42 wp=1 l=2
+XRM2 masterb masterr AVDD AVSS clkgen_inv wn=1 wp=2
+XRM3 masterr masterc AVDD AVSS clkgen_inv wn=1 wp=2
+XRS  slave   slaveb  AVDD AVSS clkgen_inv wn=0.42 wp=1 l=2
+XRS2 slaveb  slaver  AVDD AVSS clkgen_inv wn=1 wp=2
+XRS3 slaver  slavec  AVDD AVSS clkgen_inv wn=1 wp=2
 
-* Master-slave flip-flop of two static NAND latches, slave open while CLK is
-* high, with its inverted output fed back. Every node is driven at all times,
-* so no charge sharing can upset a held state. It has no reset, and any
-* power-up state toggles. Transient runs of this cell need reltol 1e-4 or
-* tighter, because at 1e-3 the step control of ngspice lets a held latch
-* flip on a CLK edge.
-XMS  slaveb masteron setm    AVDD AVSS clkgen_nand2
-XMR  slave  masteron resetm  AVDD AVSS clkgen_nand2
-XMQ  setm   masterb  master  AVDD AVSS clkgen_nand2
-XMQB resetm master   masterb AVDD AVSS clkgen_nand2
-
-XSS  master  slaveon sets   AVDD AVSS clkgen_nand2
-XSR  masterb slaveon resets AVDD AVSS clkgen_nand2
-XSQ  sets    slaveb  slave  AVDD AVSS clkgen_nand2
-XSQB resets  slave   slaveb AVDD AVSS clkgen_nand2
+* CHOP is the slave while CLK is low and the master, which the slave is
+* about to take, while CLK is high. Both of its edges therefore follow
+* the rising edge of CLK by a few gate delays whatever the slow nodes do.
+* The third term covers the hazard at the falling edge of CLK.
+XAC1 ck      masterr chopa1 AVDD AVSS clkgen_nand2
+XAC2 ckb     slaver  chopa2 AVDD AVSS clkgen_nand2
+XAC3 masterr slaver  chopa3 AVDD AVSS clkgen_nand2
+XOC  chopa1  chopa2  chopa3 chopraw AVDD AVSS clkgen_nand3
+XAB1 ck      masterc chopb1 AVDD AVSS clkgen_nand2
+XAB2 ckb     slavec  chopb2 AVDD AVSS clkgen_nand2
+XAB3 masterc slavec  chopb3 AVDD AVSS clkgen_nand2
+XOB  chopb1  chopb2  chopb3 chopbraw AVDD AVSS clkgen_nand3
 
 * CHOP and its complement, equal paths
-XIC1 slave  chopx  AVDD AVSS clkgen_inv wn=1 wp=2
-XIC2 chopx  chop   AVDD AVSS clkgen_inv wn=2 wp=4
-XIC3 slaveb chopbx AVDD AVSS clkgen_inv wn=1 wp=2
-XIC4 chopbx chopb  AVDD AVSS clkgen_inv wn=2 wp=4
+XIC1 chopraw  chopx  AVDD AVSS clkgen_inv wn=1 wp=2
+XIC2 chopx    chop   AVDD AVSS clkgen_inv wn=2 wp=4
+XIC3 chopbraw chopbx AVDD AVSS clkgen_inv wn=1 wp=2
+XIC4 chopbx   chopb  AVDD AVSS clkgen_inv wn=2 wp=4
 
 * -----------------------------------------------------------------------------
 * Non-overlapping P1 and P2

@@ -57,16 +57,12 @@ XAP2B ap2b 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 XAQ1B aq1b 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 XAQ2B aq2b 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 
-* At the default reltol of 1e-3 the step control of ngspice lets the static
-* latches flip with their inputs held (seen at ff_hot), so tighten it.
-.options reltol=1e-4
-
 .control
 set num_threads=1
 save v(avdd) v(xdut.chop) v(xalt.chop) v(p1) v(p2) v(q1) v(q2) v(p1b) v(p2b) v(q1b) v(q2b) i(vdd)
 save v(sel80) v(sel16) v(t3) v(t3b) v(t2) v(t2b) v(t1) v(t1b) v(t0) v(t0b) v(en) v(enb)
 save v(asel80) v(asel16) v(at3) v(at3b) v(at2) v(at2b) v(at1) v(at1b) v(at0) v(at0b) v(aen) v(aenb)
-tran 10n 185u 0 50n uic
+tran 10n 185u 0 200n uic
 
 let vhalf = v(avdd)[length(v(avdd)) - 1]/2
 set half = "$&vhalf"
