@@ -1,11 +1,13 @@
 * =============================================================================
 * held_clock.spice : divider state for benches with CLK held
 * =============================================================================
-* The divide-by-two has no reset, and with CLK held an operating point finds
-* its held latch at the metastable point (slave and slaveb near 1.4 V), where
-* CHOP and its complement are both low and CH2N and CH2P conduct in both
-* phases. Node sets did not move it there, so the slave output is held at
-* AVDD, which the latch itself drives in that state. The chopper phases are
-* then those of P1 and Q1 high.
+* With CLK held low the master follows the slave and the slave holds its
+* state through its own keeper, so the operating point has two solutions.
+* The node sets start it in the state with the slave high, where CHOP is high
+* and P1 and Q1 conduct. Newton fails at ff_hot and falls back on gmin
+* stepping, which ignores node sets, unless CHOP and the restoring stages
+* are set as well.
 
-VHOLD xcore.xclk.slave 0 {vdd}
+.nodeset v(xcore.xclk.slave)={vdd}  v(xcore.xclk.slaveb)=0  v(xcore.xclk.slaver)={vdd}  v(xcore.xclk.slavec)=0
+.nodeset v(xcore.xclk.master)=0     v(xcore.xclk.masterb)={vdd} v(xcore.xclk.masterr)=0  v(xcore.xclk.masterc)={vdd}
+.nodeset v(xcore.xclk.chop)={vdd}   v(xcore.xclk.chopb)=0

@@ -18,5 +18,7 @@ VT2    T2_S 0 0
 VT1    T1_S 0 0
 VT0    T0_S 0 0
 
-* Divider held in the phase with P1 and Q1 high, as in held_clock.spice
-VHOLD xh.xdut.xcore.xclk.slave 0 {vdd}
+* Divider held with the slave high, so P1 and Q1 conduct
+.nodeset v(xh.xdut.xcore.xclk.slave)={vdd}  v(xh.xdut.xcore.xclk.slaveb)=0  v(xh.xdut.xcore.xclk.slaver)={vdd}  v(xh.xdut.xcore.xclk.slavec)=0
+.nodeset v(xh.xdut.xcore.xclk.master)=0     v(xh.xdut.xcore.xclk.masterb)={vdd} v(xh.xdut.xcore.xclk.masterr)=0  v(xh.xdut.xcore.xclk.masterc)={vdd}
+.nodeset v(xh.xdut.xcore.xclk.chop)={vdd}   v(xh.xdut.xcore.xclk.chopb)=0

@@ -42,6 +42,16 @@ XMPD pd A  AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.5
 XMPE Y  OFF pd  AVDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends clkgen_tinv
 
+* Keeper with a strong pull-up. With the slave restoring stage's weak
+* pull-up it makes the slave come up high when an operating point falls
+* back on gmin stepping, which drops node sets.
+.subckt clkgen_keep A Y ON OFF AVDD AVSS
+XMND nd A   AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNE Y  ON  nd   AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPD pd A   AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPE Y  OFF pd   AVDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends clkgen_keep
+
 * RC delay of the phase feedback. The poly resistor and MIM capacitor hold
 * the delay within about 25% over the corners, better than a chain of
 * inverters, and the high resistance keeps the load on the driving gate small.
@@ -83,7 +93,7 @@ XICB ck    ckb AVDD AVSS clkgen_inv wn=1 wp=2
 XMD  slaver  master ckb ck  AVDD AVSS clkgen_tinv
 XMK  masterb master ck  ckb AVDD AVSS clkgen_tinv
 XSD  masterc slave  ck  ckb AVDD AVSS clkgen_tinv
-XSK  slaveb  slave  ckb ck  AVDD AVSS clkgen_tinv
+XSK  slaveb  slave  ckb ck  AVDD AVSS clkgen_keep
 
 XCM  master AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCS  slave  AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
@@ -92,7 +102,7 @@ XCS  slave  AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XRM  master  masterb AVDD AVSS clkgen_inv wn=0.42 wp=1 l=2
 XRM2 masterb masterr AVDD AVSS clkgen_inv wn=1 wp=2
 XRM3 masterr masterc AVDD AVSS clkgen_inv wn=1 wp=2
-XRS  slave   slaveb  AVDD AVSS clkgen_inv wn=0.42 wp=1 l=2
+XRS  slave   slaveb  AVDD AVSS clkgen_inv wn=2 wp=0.42 l=4
 XRS2 slaveb  slaver  AVDD AVSS clkgen_inv wn=1 wp=2
 XRS3 slaver  slavec  AVDD AVSS clkgen_inv wn=1 wp=2
 
