@@ -52,6 +52,17 @@ XMPD pd A   AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=
 XMPE Y  OFF pd   AVDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends clkgen_keep
 
+* Phase driver for 0.3 pF and its complement for the 0.1 pF dummies. The
+* complement passes a transmission gate in place of the phase's first
+* inverter, so both outputs are two stages from A and cross within 0.1 ns.
+.subckt clkgen_drive A Y YB AVDD AVSS
+XIA A  ax AVDD AVSS clkgen_inv wn=2 wp=4
+XIY ax Y  AVDD AVSS clkgen_inv wn=4 wp=8
+XTN A  AVDD at AVSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTP A  AVSS at AVDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIB at YB AVDD AVSS clkgen_inv wn=1.1 wp=2.5
+.ends clkgen_drive
+
 * RC delay of the phase feedback. The poly resistor and MIM capacitor hold
 * the delay within about 25% over the corners, better than a chain of
 * inverters, and the high resistance keeps the load on the driving gate small.
@@ -132,15 +143,13 @@ XIC4 chopbx   chopb  AVDD AVSS clkgen_inv wn=2 wp=4
 XNP1 chopb p2late p1n AVDD AVSS clkgen_nor2
 XNP2 chop  p1late p2n AVDD AVSS clkgen_nor2
 
-* drivers for 0.3 pF on each phase and 0.1 pF on each complement
-XDP1 p1n P1B AVDD AVSS clkgen_inv wn=1 wp=2
-XBP1 P1B P1  AVDD AVSS clkgen_inv wn=2 wp=4
-XDP2 p2n P2B AVDD AVSS clkgen_inv wn=1 wp=2
-XBP2 P2B P2  AVDD AVSS clkgen_inv wn=2 wp=4
+* drivers
+XDP1 p1n P1 P1B AVDD AVSS clkgen_drive
+XDP2 p2n P2 P2B AVDD AVSS clkgen_drive
 
 * dead time, 32 ns at tt
-XLP1 P1 p1late AVDD AVSS clkgen_delay lr=350
-XLP2 P2 p2late AVDD AVSS clkgen_delay lr=350
+XLP1 P1 p1late AVDD AVSS clkgen_delay lr=390
+XLP2 P2 p2late AVDD AVSS clkgen_delay lr=390
 
 * -----------------------------------------------------------------------------
 * Overlapping Q1 and Q2
@@ -149,11 +158,9 @@ XLP2 P2 p2late AVDD AVSS clkgen_delay lr=350
 XNQ1 chopb q2late q1n AVDD AVSS clkgen_nand2
 XNQ2 chop  q1late q2n AVDD AVSS clkgen_nand2
 
-* drivers, as for P1 and P2
-XDQ1 q1n Q1B AVDD AVSS clkgen_inv wn=1 wp=2
-XBQ1 Q1B Q1  AVDD AVSS clkgen_inv wn=2 wp=4
-XDQ2 q2n Q2B AVDD AVSS clkgen_inv wn=1 wp=2
-XBQ2 Q2B Q2  AVDD AVSS clkgen_inv wn=2 wp=4
+* drivers
+XDQ1 q1n Q1 Q1B AVDD AVSS clkgen_drive
+XDQ2 q2n Q2 Q2B AVDD AVSS clkgen_drive
 
 * overlap, 18 ns at tt
 XLQ1 Q1 q1late AVDD AVSS clkgen_delay lr=240
