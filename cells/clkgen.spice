@@ -36,9 +36,11 @@ XMPC Y    C AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=
 
 * Tristate inverter with long data devices, for the slow state nodes
 .subckt clkgen_tinv A Y ON OFF AVDD AVSS
-XMND nd A  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* data devices, about 3 uA at full gate drive, 1 pF swings in 0.6 to 1.2 us
+XMND nd A  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPD pd A  AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* enables, minimum size
 XMNE Y  ON nd   AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMPD pd A  AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPE Y  OFF pd  AVDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends clkgen_tinv
 
@@ -46,8 +48,10 @@ XMPE Y  OFF pd  AVDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2
 * pull-up it makes the slave come up high when an operating point falls
 * back on gmin stepping, which drops node sets.
 .subckt clkgen_keep A Y ON OFF AVDD AVSS
+* pull-down, long device
 XMND nd A   AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNE Y  ON  nd   AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-up, some fifty times stronger than the pull-down
 XMPD pd A   AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPE Y  OFF pd   AVDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends clkgen_keep
@@ -56,8 +60,11 @@ XMPE Y  OFF pd   AVDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=
 * complement passes a transmission gate in place of the phase's first
 * inverter, so both outputs are two stages from A and cross within 0.1 ns.
 .subckt clkgen_drive A Y YB AVDD AVSS
+* phase, fanout about 4 into 0.3 pF
 XIA A  ax AVDD AVSS clkgen_inv wn=2 wp=4
 XIY ax Y  AVDD AVSS clkgen_inv wn=4 wp=8
+
+* complement, sized with the gate for equal crossings at tt, ss_cold and ff_hot
 XTN A  AVDD at AVSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTP A  AVSS at AVDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIB at YB AVDD AVSS clkgen_inv wn=1.1 wp=2.5
@@ -97,19 +104,23 @@ XICB ck    ckb AVDD AVSS clkgen_inv wn=1 wp=2
 
 * Master follows the inverse of the slave while CLK is low, and the slave
 * takes the master's value while CLK is high. Each state node carries 1 pF
-* and is charged by long devices, so that it needs about 1 us to swing and
-* the transient step control resolves every transition. A latch on small
-* gate capacitance was flipped by the solver at long steps with its inputs
-* held.
+* and is charged by long devices, so that it needs about 1 us to swing. A
+* latch on gate capacitance alone rang from point to point at the 2 ns steps
+* of a CLK edge and flipped with its inputs held.
 XMD  slaver  master ckb ck  AVDD AVSS clkgen_tinv
 XMK  masterb master ck  ckb AVDD AVSS clkgen_tinv
 XSD  masterc slave  ck  ckb AVDD AVSS clkgen_tinv
 XSK  slaveb  slave  ckb ck  AVDD AVSS clkgen_keep
 
+* 1 pF each. The bottom plates (metal 3) sit on AVSS, as in every MIM of this
+* cell, so their capacitance to the substrate (12.4 aF/um2 and 41 aF/um of
+* edge over field, about 10 fF here and 3.3 fF for each 10 um delay capacitor)
+* lies across the AVSS tie and needs no element.
 XCM  master AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCS  slave  AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
-* restoring stages
+* Restoring stages, long first inverters against the crowbar current of the
+* slow input. The slave's has a weak pull-up, to come up high with its keeper.
 XRM  master  masterb AVDD AVSS clkgen_inv wn=0.42 wp=1 l=2
 XRM2 masterb masterr AVDD AVSS clkgen_inv wn=1 wp=2
 XRM3 masterr masterc AVDD AVSS clkgen_inv wn=1 wp=2
