@@ -80,6 +80,70 @@ XI1 rc  mid AVDD AVSS clkgen_inv wn=1 wp=2
 XI2 mid Y   AVDD AVSS clkgen_inv wn=1 wp=2
 .ends clkgen_delay
 
+* Leak of eight long devices in series, about 0.6 uA at full gate drive
+.subckt clkgen_leak A B AVDD AVSS
+XM1 A  AVDD n1 AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM2 n1 AVDD n2 AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM3 n2 AVDD n3 AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM4 n3 AVDD n4 AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM5 n4 AVDD n5 AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM6 n5 AVDD n6 AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM7 n6 AVDD n7 AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM8 n7 AVDD B  AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends clkgen_leak
+
+* RUN is high while CHOP has edges. HOLD is high from any RANGE edge for
+* about 21 CHOP periods.
+.subckt clkgen_guard AVDD AVSS P1 P1B P2 RANGE RUN RUNB HOLD HOLDB
+
+* Watchdog. The dead time of P1 and P2 at every CHOP edge charges 2 pF to
+* AVDD, and 70 nA leaks it away, so RUN falls 1.6 to 2.3 periods after the
+* last edge. At power-up the capacitor starts empty and RUN stays low until
+* the clock runs.
+XDN  P1    P2    dead  AVDD AVSS clkgen_nor2
+XDI  dead  deadn AVDD AVSS clkgen_inv wn=1 wp=2
+* charge switch, 2 pF in about 20 ns
+XMWC watch deadn AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCW  watch AVSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31
+XL1  watch l1   AVDD AVSS clkgen_leak
+XL2  l1    l2   AVDD AVSS clkgen_leak
+XL3  l2    l3   AVDD AVSS clkgen_leak
+XL4  l3    l4   AVDD AVSS clkgen_leak
+XL5  l4    l5   AVDD AVSS clkgen_leak
+XL6  l5    l6   AVDD AVSS clkgen_leak
+XL7  l6    l7   AVDD AVSS clkgen_leak
+XL8  l7    AVSS AVDD AVSS clkgen_leak
+* restoring stages, the first long against the crowbar current of the ramp
+XWR1 watch  watchn AVDD AVSS clkgen_inv wn=0.42 wp=1 l=4
+XWR2 watchn RUN    AVDD AVSS clkgen_inv wn=1 wp=2
+XWR3 RUN    RUNB   AVDD AVSS clkgen_inv wn=1 wp=2
+
+* RANGE edge detector, a 35 ns pulse on either edge
+XRD  RANGE rdel AVDD AVSS clkgen_delay lr=350
+XX1  RANGE rdel  xa   AVDD AVSS clkgen_nand2
+XX2  RANGE xa    xb   AVDD AVSS clkgen_nand2
+XX3  rdel  xa    xc   AVDD AVSS clkgen_nand2
+XX4  xb    xc    edge AVDD AVSS clkgen_nand2
+XXI  edge  edgen AVDD AVSS clkgen_inv wn=1 wp=2
+
+* Range hold. A RANGE edge charges 1 pF to AVDD, and a 40 fF capacitor,
+* filled from it during P1 and emptied during P2, takes 3.9% of its charge
+* in every CHOP period. The count of periods rests on a capacitor ratio and
+* the trip point of the restoring stage, not on a current.
+* charge switch
+XMHC timer edgen AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCH  timer AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+* share switches, minimum size
+XMSN timer P1  share AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSP timer P1B share AVDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSD share P2  AVSS  AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCS  share AVSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+* restoring stages
+XHR1 timer  timern AVDD AVSS clkgen_inv wn=0.42 wp=1 l=4
+XHR2 timern HOLD   AVDD AVSS clkgen_inv wn=1 wp=2
+XHR3 HOLD   HOLDB  AVDD AVSS clkgen_inv wn=1 wp=2
+.ends clkgen_guard
+
 * -----------------------------------------------------------------------------
 * Clock generator
 * -----------------------------------------------------------------------------
@@ -176,6 +240,14 @@ XDQ2 q2n Q2 Q2B AVDD AVSS clkgen_drive
 * overlap, 18 ns at tt
 XLQ1 Q1 q1late AVDD AVSS clkgen_delay lr=240
 XLQ2 Q2 q2late AVDD AVSS clkgen_delay lr=240
+
+* -----------------------------------------------------------------------------
+* Clock watchdog and range hold
+* -----------------------------------------------------------------------------
+
+* RUN, RUNB, HOLD and HOLDB are internal nets until the top cell and the
+* RRL take them, which keeps the ports of clkgen.
+XGRD AVDD AVSS P1 P1B P2 RANGE run runb hold holdb clkgen_guard
 
 * -----------------------------------------------------------------------------
 * Static controls
