@@ -127,7 +127,7 @@ XX4  xb    xc    edge AVDD AVSS clkgen_nand2
 XXI  edge  edgen AVDD AVSS clkgen_inv wn=1 wp=2
 
 * Range hold. A RANGE edge charges 1 pF to AVDD, and a 40 fF capacitor,
-* filled from it during P1 and emptied during P2, takes 3.9% of its charge
+* filled from it during P1 and emptied during P2, takes about 3.5% of its charge
 * in every CHOP period. The count of periods rests on a capacitor ratio and
 * the trip point of the restoring stage, not on a current.
 * charge switch
@@ -177,9 +177,10 @@ XSD  masterc slave  ck  ckb AVDD AVSS clkgen_tinv
 XSK  slaveb  slave  ckb ck  AVDD AVSS clkgen_keep
 
 * 1 pF each. The bottom plates (metal 3) sit on AVSS, as in every MIM of this
-* cell, so their capacitance to the substrate (12.4 aF/um2 and 41 aF/um of
-* edge over field, about 10 fF here and 3.3 fF for each 10 um delay capacitor)
-* lies across the AVSS tie and needs no element.
+* cell, so their capacitance to the substrate lies across the AVSS tie and
+* needs no element. At 12.4 aF/um2 and 41 aF/um of edge over field it is
+* about 10 fF here, 18 fF on the watchdog's 2 pF, 3.3 fF on each delay
+* capacitor and 1.1 fF on the range hold's 40 fF.
 XCM  master AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCS  slave  AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 

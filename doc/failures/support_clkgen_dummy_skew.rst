@@ -61,5 +61,17 @@ widened the spread, and they were dropped. The faster drivers shortened
 the P1/P2 dead time at ff_hot from 24.3 to 22 ns, so each dead-time
 resistor was lengthened from 350 to 390 um.
 
-The figures are from the schematic, in the paced clkgen deck run under /tmp
-and in the support_clkgen_timing bench.
+With the watchdog and the range hold on P1, P1B and P2 the support_clkgen_timing
+bench gives the following worst skews and high-time differences.
+
+========  =========  =========  ====================
+Corner    P (ns)     Q (ns)     P1/P2 high time (ns)
+========  =========  =========  ====================
+tt        0.024      0.015      0.025
+ss_cold   0.039      0.057      0.045
+ff_hot    0.057      0.047      0.025
+========  =========  =========  ====================
+
+The high-time figure is the worse of CLK at 40% and 60% duty. The figures
+are from the schematic, in the paced clkgen deck run under /tmp and in the
+support_clkgen_timing bench.
