@@ -86,7 +86,8 @@ With L 8 um the nodes swung in 0.25 to 0.5 us, under three maximum steps,
 so the data devices were lengthened to L 20 um. The runs of 1 ms take
 about 17,000 time points at each corner. The support_clkgen bench now runs
 at a 200 ns maximum step with no tolerance option, and its rows pass at
-tt, ss_cold and ff_hot. The amplifier's idle bench at tt and ff_hot and
+tt, ss_cold and ff_hot, and at the crossings ff_hot at 3.0 V and ss_cold
+at 3.6 V. The amplifier's idle bench at tt and ff_hot and
 the nominal ripple run at ff_hot count no slipped period (signoff sim on
 the vasel configuration, which keeps its 50 ns maximum step).
 
