@@ -246,8 +246,8 @@ XLQ2 Q2 q2late AVDD AVSS clkgen_delay lr=240
 * Clock watchdog and range hold
 * -----------------------------------------------------------------------------
 
-* RUN, RUNB, HOLD and HOLDB are internal nets until the top cell and the
-* RRL take them, which keeps the ports of clkgen.
+* RUN gates the RRL enable below. HOLD and HOLDB are internal nets until the
+* RRL takes them.
 XGRD AVDD AVSS P1 P1B P2 RANGE run runb hold holdb clkgen_guard
 
 * -----------------------------------------------------------------------------
@@ -265,7 +265,9 @@ XIT1 TRIM1  T1B   AVDD AVSS clkgen_inv wn=1 wp=2
 XBT1 T1B    T1    AVDD AVSS clkgen_inv wn=1 wp=2
 XIT0 TRIM0  T0B   AVDD AVSS clkgen_inv wn=1 wp=2
 XBT0 T0B    T0    AVDD AVSS clkgen_inv wn=1 wp=2
-XIE  RRL_EN ENB   AVDD AVSS clkgen_inv wn=1 wp=2
+
+* The RRL runs only while the watchdog sees CHOP edges
+XIE  RRL_EN run   ENB   AVDD AVSS clkgen_nand2
 XBE  ENB    EN    AVDD AVSS clkgen_inv wn=1 wp=2
 
 .ends clkgen
