@@ -51,6 +51,31 @@ sim: setup
 	signoff sim signoff/vasel.toml $(BENCH) --corner $(CORNER)
 
 # -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+# The drawn gm12 is built before any bench, because every configuration
+# simulates its extraction in place of the schematic.
+
+GDS := build/gds/gm12.gds
+CONFIGS += gm12
+
+.PHONY: gds layout-png
+
+gds: $(GDS)
+
+$(GDS): layout/gm12.py $(VENV)/layout-installed
+	$(VENV)/bin/python layout/gm12.py --gds $@
+
+$(VENV)/layout-installed: layout/requirements.txt | setup
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r layout/requirements.txt
+	touch $@
+
+layout-png: $(VENV)/layout-installed
+	$(VENV)/bin/python layout/gm12.py --gds $(GDS) --png doc/gm12_layout.png
+
+func sim signoff crossings: $(GDS)
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 

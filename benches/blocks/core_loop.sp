@@ -76,7 +76,8 @@ IZN      ZN      0       dc 0 ac 0
 * Core
 * -----------------------------------------------------------------------------
 
-XGM  AVDD AVSS INP INN FBP FBN FA FB P1 P1B P2 P2B IN_GM gm12
+XGM  AVDD AVSS IN_GM S1 S2 gm12_tail
+XGM12 AVSS INP INN FBP FBN FA FB P1 P1B P2 P2B S1 S2 gm12
 XFC  AVDD AVSS FA FB Q1 Q1B Q2 Q2B IP_FCS IN_FCS CMC CSP CSN GPP GNP GPN GNN fcsum
 XOUT AVDD AVSS OUTP OUTN GPP GNP GPN GNN CSP CSN CMC IP_OUT IN_OUT outab
 

@@ -63,7 +63,8 @@ IG4B     AVDD    FB      1u
 * Core
 * -----------------------------------------------------------------------------
 
-XGM  AVDD AVSS INP INN FBP FBN FA FB P1 P1B P2 P2B IN_GM gm12
+XGM  AVDD AVSS IN_GM S1 S2 gm12_tail
+XGM12 AVSS INP INN FBP FBN FA FB P1 P1B P2 P2B S1 S2 gm12
 XFC  AVDD AVSS FA FB Q1 Q1B Q2 Q2B IP_FCS IN_FCS CMC CSP CSN GPP GNP GPN GNN fcsum
 XOUT AVDD AVSS OUTP OUTN GPP GNP GPN GNN CSP CSN CMC IP_OUT IN_OUT outab
 
@@ -89,10 +90,13 @@ let margin_min = (margin_min + margin - abs(margin_min - margin)) / 2
 let margin = abs(@m.xgm.xmtc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xgm.xmtc1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 echo "sat_tail_cas_v = $&margin"
 let margin_min = (margin_min + margin - abs(margin_min - margin)) / 2
-let margin = abs(@m.xgm.xm1a1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xgm.xm1a1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+* The extraction renames the pair devices, so the pairs' margins come from the
+* nodes, against five thermal voltages at 85 C (0.15 V) for their moderate
+* inversion.
+let margin = v(s1) - v(fa) - 0.15
 echo "sat_gm1_v = $&margin"
 let margin_min = (margin_min + margin - abs(margin_min - margin)) / 2
-let margin = abs(@m.xgm.xm2a1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xgm.xm2a1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let margin = v(s2) - v(fa) - 0.15
 echo "sat_gm2_v = $&margin"
 let margin_min = (margin_min + margin - abs(margin_min - margin)) / 2
 let margin = abs(@m.xfc.xmsa1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xfc.xmsa1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
@@ -137,9 +141,6 @@ echo "sink_ua = $&sink_ua"
 let current = 1e6 * abs(@m.xfc.xmla1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xfc.xmla2.msky130_fd_pr__pfet_g5v0d10v5[id])
 let branch_ua = current
 echo "branch_ua = $&branch_ua"
-let current = 1e6 * abs(@m.xgm.xm1a1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xgm.xm1a2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xgm.xm1a3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xgm.xm1a4.msky130_fd_pr__pfet_g5v0d10v5[id])
-let gm1_ua = current
-echo "gm1_ua = $&gm1_ua"
 let current = 1e6 * abs(@m.xout.xmonp.msky130_fd_pr__nfet_g5v0d10v5[id])
 let out_n_ua = current
 echo "out_n_ua = $&out_n_ua"
@@ -149,9 +150,6 @@ echo "out_p_ua = $&out_p_ua"
 let current = 1e6 * abs(@m.xout.xmta.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xout.xmtb.msky130_fd_pr__nfet_g5v0d10v5[id])
 let cmfb_ua = current
 echo "cmfb_ua = $&cmfb_ua"
-
-let gm = 1e6 * (@m.xgm.xm1a1.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xgm.xm1a2.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xgm.xm1a3.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xgm.xm1a4.msky130_fd_pr__pfet_g5v0d10v5[gm])
-echo "gm1_us = $&gm"
 
 * Supply of the three blocks, less the string and the bias and Gm4 stand-ins
 let idd_core = 1e6 * (-i(vdd) - v(x) / 23k - 6u)
