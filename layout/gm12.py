@@ -65,11 +65,12 @@ PTAP_GAP   = 450
 RING       = 400
 
 # Chopper column, left of the Gm1 ring
-CHOP_TOP      = ROW_TOP - 1385
+CHOP_TOP      = ROW_TOP - 2085
 CHOP_RIGHT    = -3350
 CHOP_GAP      = 1000
 CHOP_LEVEL_P  = CHOP_TOP + 485
 CHOP_LEVEL_PB = CHOP_LEVEL_P + 700
+CHOP_SHIELD   = CHOP_LEVEL_PB + 700
 CHOP_BOTTOM   = CHOP_TOP - CHOP_MAIN
 SOUTH_P       = CHOP_BOTTOM - 485
 SOUTH_PB      = SOUTH_P - 700
@@ -79,8 +80,13 @@ SOUTH_IN_N    = SOUTH_P - 2100
 CHOP_RING_BOTTOM = SOUTH_PB - 500
 CHOP_RING_TOP    = CHOP_LEVEL_PB + 500
 
-CLOCK_X   = {"P1": -18500, "P2": -19300, "P1B": -20100, "P2B": -20900}
-LEFT_EDGE = -21500
+# Four strips of two gates each: GA dummies, two switch strips, GB dummies
+CHOP_STRIP = 3 * CHOP_SD + 2 * CHOP_L
+CHOP_LEFT  = CHOP_RIGHT - 4 * CHOP_STRIP - 3 * CHOP_GAP
+RING_LEFT  = CHOP_LEFT - CHOP_GAP - RING
+
+CLOCK_X   = {"P1": RING_LEFT - 1150, "P2": RING_LEFT - 1950, "P1B": RING_LEFT - 2750, "P2B": RING_LEFT - 3550}
+LEFT_EDGE = RING_LEFT - 4150
 
 HALVES = {
     "upper": {"S": "S1", "GA": "GA1", "GB": "GB1", "IN1": "INP", "IN3": "INN"},
@@ -245,9 +251,10 @@ def pair(half):
 # -----------------------------------------------------------------------------
 
 def chopper(half):
-    dummy_a = CHOP_RIGHT - 2 * (3 * CHOP_SD + 2 * CHOP_L) - 2 * CHOP_GAP - (5 * CHOP_SD + 4 * CHOP_L)
-    main = dummy_a + 3 * CHOP_SD + 2 * CHOP_L + CHOP_GAP
-    dummy_b = main + 5 * CHOP_SD + 4 * CHOP_L + CHOP_GAP
+    dummy_a = CHOP_LEFT
+    switch_a = dummy_a + CHOP_STRIP + CHOP_GAP
+    switch_b = switch_a + CHOP_STRIP + CHOP_GAP
+    dummy_b = switch_b + CHOP_STRIP + CHOP_GAP
     levels = {"GA": GATE_A_Y, "GB": GATE_B_Y, "IN1": SOUTH_IN_P, "IN3": SOUTH_IN_N}
 
     def device_strip(x_left, height, nets, gates):
@@ -283,15 +290,18 @@ def chopper(half):
             half.via(centre, level)
         return x_left, x_left + width, bottom, top
 
-    # main switches: GA |P1| IN1 |P2| GB |P1| IN3 |P2| GA
-    main_box = device_strip(main, CHOP_MAIN, ["GA", "IN1", "GB", "IN3", "GA"], ["P1", "P2", "P1", "P2"])
+    # Switches in two strips, GA |P1| IN1 |P2| GB and GB |P1| IN3 |P2| GA, so
+    # that each gate net has one end diffusion in each strip and both see the
+    # same junction capacitance.
+    device_strip(switch_a, CHOP_MAIN, ["GA", "IN1", "GB"], ["P1", "P2"])
+    device_strip(switch_b, CHOP_MAIN, ["GB", "IN3", "GA"], ["P1", "P2"])
     # half-size dummies on the gate side of each switch
     a_box = device_strip(dummy_a, CHOP_DUMMY, ["GA", "GA", "GA"], ["P1B", "P2B"])
     b_box = device_strip(dummy_b, CHOP_DUMMY, ["GB", "GB", "GB"], ["P1B", "P2B"])
 
     # contact cuts on poly need npc
     half.box("npc", dummy_a - 100, CHOP_TOP + 300, b_box[1] + 100, CHOP_TOP + 670)
-    half.box("npc", main_box[0] - 100, CHOP_BOTTOM - 670, main_box[1] + 100, CHOP_BOTTOM - 300)
+    half.box("npc", switch_a - 100, CHOP_BOTTOM - 670, switch_b + CHOP_STRIP + 100, CHOP_BOTTOM - 300)
     for box in (a_box, b_box):
         half.box("npc", box[0] - 100, box[2] - 670, box[1] + 100, box[2] - 300)
 
@@ -299,14 +309,20 @@ def chopper(half):
     def gate_x(x_left, index):
         return x_left + index * CHOP_PITCH + CHOP_SD + CHOP_L // 2
 
-    half.box("met2", CLOCK_X["P1"] - 200, CHOP_LEVEL_P - TRACK // 2, gate_x(main, 2) + 200, CHOP_LEVEL_P + TRACK // 2)
-    half.box("met2", CLOCK_X["P1B"] - 200, CHOP_LEVEL_PB - TRACK // 2, gate_x(dummy_b, 0) + 200, CHOP_LEVEL_PB + TRACK // 2)
-    half.box("met2", CLOCK_X["P2"] - 200, SOUTH_P - TRACK // 2, gate_x(main, 3) + 200, SOUTH_P + TRACK // 2)
-    half.box("met2", CLOCK_X["P2B"] - 200, SOUTH_PB - TRACK // 2, gate_x(dummy_b, 1) + 200, SOUTH_PB + TRACK // 2)
+    # Every clock line runs the full width, so that it crosses as many GA
+    # straps as GB straps and couples alike into both gate nets.
+    line_end = dummy_b + CHOP_STRIP + 200
+    for clock, level in (("P1", CHOP_LEVEL_P), ("P1B", CHOP_LEVEL_PB), ("P2", SOUTH_P), ("P2B", SOUTH_PB)):
+        half.box("met2", CLOCK_X[clock] - 200, level - TRACK // 2, line_end, level + TRACK // 2)
+
+    # Grounded line between P1B and the GA line, which would otherwise couple
+    # about 1.2 fF more of P1B into GA than into GB
+    half.box("met2", RING_LEFT, CHOP_SHIELD - TRACK // 2, line_end, CHOP_SHIELD + TRACK // 2)
+    half.via(RING_LEFT + RING // 2, CHOP_SHIELD)
     for clock, level in (("P1", CHOP_LEVEL_P), ("P1B", CHOP_LEVEL_PB), ("P2", SOUTH_P), ("P2B", SOUTH_PB)):
         half.via(CLOCK_X[clock], level)
-    in1_x = main + CHOP_PITCH + CHOP_SD // 2
-    in3_x = main + 3 * CHOP_PITCH + CHOP_SD // 2
+    in1_x = switch_a + CHOP_PITCH + CHOP_SD // 2
+    in3_x = switch_b + CHOP_PITCH + CHOP_SD // 2
     half.box("met2", LEFT_EDGE, SOUTH_IN_P - TRACK // 2, in1_x + 200, SOUTH_IN_P + TRACK // 2)
     half.box("met2", LEFT_EDGE, SOUTH_IN_N - TRACK // 2, in3_x + 200, SOUTH_IN_N + TRACK // 2)
     half.label("met2", "IN1", LEFT_EDGE + 300, SOUTH_IN_P)
@@ -314,13 +330,12 @@ def chopper(half):
 
     # gate lines to the pair's gate buses
     half.box("met2", dummy_a + CHOP_SD // 2 - 200, GATE_A_Y - TRACK // 2, -200, GATE_A_Y + TRACK // 2)
-    half.box("met2", main + 2 * CHOP_PITCH + CHOP_SD // 2 - 200, GATE_B_Y - TRACK // 2, -200, GATE_B_Y + TRACK // 2)
+    half.box("met2", dummy_a + CHOP_SD // 2 - 200, GATE_B_Y - TRACK // 2, -200, GATE_B_Y + TRACK // 2)
 
     # substrate ring, sharing its right side with the pair's ring
     gap = RING + NWELL_EDGE + PTAP_GAP
     pair_left = NTAP_INNER[0] - gap
     half.ring("p", dummy_a - CHOP_GAP, CHOP_RING_BOTTOM, pair_left - RING, CHOP_RING_TOP, shared_right=True)
-    return dummy_a - CHOP_GAP - RING
 
 
 # -----------------------------------------------------------------------------
@@ -330,7 +345,7 @@ def chopper(half):
 def build():
     half = Half()
     pair(half)
-    ring_left = chopper(half)
+    chopper(half)
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("gm12")
@@ -370,13 +385,13 @@ def build():
 
     # substrate bus on the left sides of both chopper rings
     top, bottom = CHOP_RING_TOP + RING, CHOP_RING_BOTTOM - RING
-    put("met1", ring_left, -top, ring_left + RING, top)
+    put("met1", RING_LEFT, -top, RING_LEFT + RING, top)
     for sign in (1, -1):
         y = bottom + 100
         while y + CONTACT < top - 100:
-            put("mcon", ring_left + 115, sign * y, ring_left + 285, sign * (y + CONTACT))
+            put("mcon", RING_LEFT + 115, sign * y, RING_LEFT + 285, sign * (y + CONTACT))
             y += CONTACT + MCON_GAP
-    text("met1", "AVSS", ring_left + RING // 2, 0)
+    text("met1", "AVSS", RING_LEFT + RING // 2, 0)
 
     # thick-oxide marker over the whole block
     (x0, y0), (x1, y1) = [(round(x * 1000), round(y * 1000)) for x, y in cell.bounding_box()]
@@ -398,21 +413,22 @@ def picture(cell, target):
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
 
-    figure, axes = plt.subplots(figsize=(11, 6))
+    figure, axes = plt.subplots(figsize=(11, 6.2))
     for layer, colour in COLOURS:
         number, datatype = LAYERS[layer]
         polygons = [polygon.points for polygon in cell.polygons if polygon.layer == number and polygon.datatype == datatype]
         axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=0.45, label=layer))
     for label in cell.labels:
-        axes.text(*label.origin, label.text, fontsize=6, ha="center", va="center")
+        upright = 90 if label.layer == LABELS["met1"][0] else 0
+        axes.text(*label.origin, label.text, fontsize=6, ha="center", va="center", rotation=upright)
     (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.legend(loc="upper right", fontsize=7, ncol=len(COLOURS))
-    axes.set_title("gm12: Gm1 (top) and Gm2 (bottom) rows, CH1 and CH1F on the left", fontsize=9)
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.1), fontsize=7, ncol=len(COLOURS), frameon=False)
+    axes.set_title("gm12: Gm1 row (top) and Gm2 row (bottom) in D A B B A A B B A D, CH1 and CH1F on the left", fontsize=9)
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=110)
