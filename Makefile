@@ -73,7 +73,7 @@ $(VENV)/layout-installed: layout/requirements.txt | setup
 layout-png: $(VENV)/layout-installed
 	$(VENV)/bin/python layout/gm12.py --gds $(GDS) --png doc/gm12_layout.png
 
-func sim signoff crossings: $(GDS)
+func sim signoff crossings pytest: $(GDS)
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

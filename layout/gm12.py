@@ -74,8 +74,9 @@ CHOP_SHIELD   = CHOP_LEVEL_PB + 700
 CHOP_BOTTOM   = CHOP_TOP - CHOP_MAIN
 SOUTH_P       = CHOP_BOTTOM - 485
 SOUTH_PB      = SOUTH_P - 700
-SOUTH_IN_P    = SOUTH_P - 1400
-SOUTH_IN_N    = SOUTH_P - 2100
+SOUTH_SHIELD  = SOUTH_PB - 700
+SOUTH_IN_P    = SOUTH_PB - 1400
+SOUTH_IN_N    = SOUTH_PB - 2100
 
 CHOP_RING_BOTTOM = SOUTH_PB - 500
 CHOP_RING_TOP    = CHOP_LEVEL_PB + 500
@@ -290,14 +291,15 @@ def chopper(half):
             half.via(centre, level)
         return x_left, x_left + width, bottom, top
 
-    # Switches in two strips, GA |P1| IN1 |P2| GB and GB |P1| IN3 |P2| GA, so
-    # that each gate net has one end diffusion in each strip and both see the
-    # same junction capacitance.
+    # Switches in two strips, GA |P1| IN1 |P2| GB and GA |P2| IN3 |P1| GB, so
+    # that each gate net owns one end diffusion of each strip. The GA dummies
+    # sit beside a GA end and the GB dummies beside a GB end, with the P2B
+    # gate next to the switches on both sides, so that every clock sees GA and
+    # GB alike.
     device_strip(switch_a, CHOP_MAIN, ["GA", "IN1", "GB"], ["P1", "P2"])
-    device_strip(switch_b, CHOP_MAIN, ["GB", "IN3", "GA"], ["P1", "P2"])
-    # half-size dummies on the gate side of each switch
+    device_strip(switch_b, CHOP_MAIN, ["GA", "IN3", "GB"], ["P2", "P1"])
     a_box = device_strip(dummy_a, CHOP_DUMMY, ["GA", "GA", "GA"], ["P1B", "P2B"])
-    b_box = device_strip(dummy_b, CHOP_DUMMY, ["GB", "GB", "GB"], ["P1B", "P2B"])
+    b_box = device_strip(dummy_b, CHOP_DUMMY, ["GB", "GB", "GB"], ["P2B", "P1B"])
 
     # contact cuts on poly need npc
     half.box("npc", dummy_a - 100, CHOP_TOP + 300, b_box[1] + 100, CHOP_TOP + 670)
@@ -315,10 +317,11 @@ def chopper(half):
     for clock, level in (("P1", CHOP_LEVEL_P), ("P1B", CHOP_LEVEL_PB), ("P2", SOUTH_P), ("P2B", SOUTH_PB)):
         half.box("met2", CLOCK_X[clock] - 200, level - TRACK // 2, line_end, level + TRACK // 2)
 
-    # Grounded line between P1B and the GA line, which would otherwise couple
-    # about 1.2 fF more of P1B into GA than into GB
-    half.box("met2", RING_LEFT, CHOP_SHIELD - TRACK // 2, line_end, CHOP_SHIELD + TRACK // 2)
-    half.via(RING_LEFT + RING // 2, CHOP_SHIELD)
+    # Grounded lines between the dummy phases and the GA and IN1 lines, which
+    # would otherwise take about 1 fF more of P1B or P2B than GB and IN3 do
+    for level in (CHOP_SHIELD, SOUTH_SHIELD):
+        half.box("met2", LEFT_EDGE, level - TRACK // 2, line_end, level + TRACK // 2)
+        half.via(RING_LEFT + RING // 2, level)
     for clock, level in (("P1", CHOP_LEVEL_P), ("P1B", CHOP_LEVEL_PB), ("P2", SOUTH_P), ("P2B", SOUTH_PB)):
         half.via(CLOCK_X[clock], level)
     in1_x = switch_a + CHOP_PITCH + CHOP_SD // 2
