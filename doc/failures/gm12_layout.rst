@@ -4,9 +4,9 @@ Drawn gm12: rule errors, a broken bench and unequal gate nets
 gm12 is drawn by ``layout/gm12.py`` as two mirrored halves. Each half holds
 one pair row (D A B B A A B B A D, four 18.75 um fingers a unit) in its own
 source-tied n-well and p+ ring, and the chopper of that pair in a p+ ring on
-its left. Three things failed on the way, and a fourth was found by reading
-the extraction. Every figure below comes from the drawn layout at tt, with
-capacitance-only extraction, unless it is marked as schematic.
+its left. Four things failed on the way. Every figure below comes from the
+drawn layout at tt, with capacitance-only extraction, unless it is marked as
+schematic.
 
 1. Rule errors and open nets of the first GDS
 ---------------------------------------------
@@ -48,51 +48,84 @@ with "RHS invalid", because the Gm1 vector belongs to the first ac plot and is
 not visible once the second analysis runs. The deck now names it as
 ``ac1.gm1``.
 
-4. GA and GB were loaded unequally
-----------------------------------
+4. Chopper edges delivered charge through unequal wiring
+--------------------------------------------------------
 
-The first chopper was one strip, GA |P1| IN |P2| GB |P1| IN |P2| GA. Both end
-diffusions were GA, so GA1 had 12 um2 of switch junction and GB1 6 um2, and the
-clock lines, which stopped at their last gate, crossed more GA straps than GB
-straps. The extraction gave the following couplings into the gate nets of
-Gm1 (Gm2 is the mirror image and reads the same).
+The ``gm12_edge`` bench holds the fold nodes at 0.55 V, feeds the tails with
+ideal 24 uA sources, drives P1, P2 and their dummy phases with 10 ns of dead
+time, and integrates the difference of the fold-node currents over 5 us after
+each edge. On the schematic it reads 7e-8 fC on the nominal sample, since the
+two sides are equal, and 0.30 fC sigma over ten mismatch samples at tt. The
+first layout read -15.3 fC when P1 opened and +6.5 fC when P2 opened.
+
+The first chopper was one strip, GA |P1| IN |P2| GB |P1| IN |P2| GA. GA1 had
+both end diffusions (12 um2 of junction against 6 um2 on GB1), and the clock
+lines, which stopped at their last gate, crossed more GA straps than GB straps.
+To find which capacitances mattered, pairs of capacitors in the extracted
+netlist were set to their mean and the bench run again. Equalising the gate
+nets' capacitance to AVSS, S1, S2 and the fold nodes changed the charge by
+less than 0.1 fC. Equalising P2B's capacitance to INP and INN moved it from
+-1.03 and +3.09 fC to +0.60 and -1.84 fC, because the inputs float during
+the dead time and a few femtofarads of difference move them by tens of
+millivolts. Each dummy phase ran in met2 beside a gate or input line, and
+the strip ends put one gate net next to a dummy phase more often than the
+other. The layouts tried are listed below, each with the couplings that
+decided it and the charge of the two edges at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - Layout
-     - P1B to GA1 (fF)
-     - P1B to GB1 (fF)
-     - AVSS to GA1 (fF)
-     - AVSS to GB1 (fF)
+     - P1B to GA1, GB1 (fF)
+     - P2B to INP, INN (fF)
+     - P2B to GA1, GB1 (fF)
+     - Edge charge (fC)
    * - one strip, clock lines to their last gate
-     - 1.79
-     - 0.64
-     - 4.03
-     - 5.73
+     - 1.79, 0.64
+     - not read
+     - not read
+     - -15.3, +6.5
    * - two strips, clock lines across the full width
-     - 1.93
-     - 0.73
-     - 3.79
-     - 6.04
-   * - two strips, grounded line between P1B and GA
-     - 0.74
-     - 0.73
-     - 5.43
-     - 6.47
+     - 1.93, 0.73
+     - not read
+     - not read
+     - not run
+   * - and a grounded line between P1B and GA
+     - 0.74, 0.73
+     - 1.02, 0.31
+     - 0.44, 0.32
+     - -1.03, +3.09
+   * - and a grounded line between P2B and IN1 from the ring
+     - not read
+     - 0.29, 0.15
+     - not read
+     - +0.24, -0.87
+   * - and the GB dummies mirrored (taken back)
+     - 0.73, 0.73
+     - 0.29, 0.15
+     - 0.47, 0.32
+     - +0.41, -1.36
+   * - grounded lines carried to the left edge instead
+     - 0.74, 0.73
+     - 0.14, 0.15
+     - 0.44, 0.32
+     - +0.53, -1.83
+   * - and the second strip GA |P2| IN3 |P1| GB, GB dummies mirrored
+     - 0.73, 0.73
+     - 0.14, 0.15
+     - 0.40, 0.40
+     - +0.04, +0.09
 
-A P1B edge of 3.3 V through 1.2 fF of difference puts about 4 fC of
-differential charge on gates of about 2.4 pF, which is 1.7 mV held through the
-dead time and the settling of the next phase. At a gm of 200 uS that is about
-7 fC into the fold nodes at every edge, against the 1 fC that a 10 uV output
-step allows on 100 pF of Miller capacitance. The second row of the table shows
-that the full-width lines alone did not help, because the GA line ran beside
-the P1B line in the same metal. The switches now sit in two strips, GA |P1|
-IN1 |P2| GB and GB |P1| IN3 |P2| GA, each gate net owns one end diffusion of
-each strip (12 um2 on both), the P1 and P1B lines cross five GA and five GB
-straps each, and a met2 line on AVSS separates P1B from GA. The remaining 1 fF of
-difference to AVSS is left, and a 0.25 V common-mode dip of the gates turns it
-into about 0.5 fC at the fold nodes.
+In the final layout each gate net owns one end diffusion of each switch strip,
+the GA dummies stand beside a GA end and the GB dummies beside a GB end with
+their P2B gates next to the switches, and the dummy phases are separated from
+the GA and IN1 lines by met2 lines on AVSS. The edge charge is now 0.09 fC at
+every corner (0.091 fC at ff_hot), under the 0.15 fC of the gm12_edge_charge
+row. The capacitance of GA1 and GB1 to AVSS still differs by 1.3 fF, which
+the bench shows to be harmless.
 
-The runs behind the table are ``signoff extract signoff/gm12.toml gm12``
-after each of the three layouts.
+The figures of the final layout come from ``signoff sim signoff/gm12.toml
+gm12_edge -j 2`` and the mismatch figure from the same with ``--schematic
+--corner tt --samples 10``. Those of the earlier layouts come from the same
+deck run by hand in ngspice on ``signoff extract signoff/gm12.toml gm12`` of
+each layout at tt, with reltol 1e-6 (reltol 1e-5 agrees within 0.01 fC).
