@@ -41,8 +41,9 @@ CHOP_DUMMY   = 5000
 CHOP_SD      = 600
 CHOP_PITCH   = CHOP_L + CHOP_SD
 
-# Row of the Gm1 pair in the upper half (the lower half is its mirror image)
-ROW_BOTTOM = 3000
+# Row of the Gm1 pair in the upper half (the lower half mirrors it, all but the
+# drain buses)
+ROW_BOTTOM = 3500
 ROW_TOP    = ROW_BOTTOM + PAIR_FINGER
 ROW_GATES  = FINGERS * len(UNITS)
 ROW_RIGHT  = ROW_GATES * PAIR_PITCH + PAIR_SD
@@ -52,11 +53,15 @@ GATE_A_Y  = ROW_TOP + 500
 GATE_B_Y  = ROW_TOP + 1200
 HEAD_LOW  = ROW_TOP + 400
 
-# Channel buses between the two rows
-FB_Y = 0
-FA_Y = 1000
-S_Y  = 2000
-BUS  = 600
+# Channel buses between the two rows. The upper row takes its A drains to the
+# far bus and the lower row its B drains, so that FA and FB each own one bus
+# beside a source bus and one beside the axis.
+NEAR_Y = 500
+FAR_Y  = 1500
+S_Y    = 2500
+BUS    = 600
+DRAINS = {"upper": {"DA": FAR_Y, "DB": NEAR_Y}, "lower": {"DA": NEAR_Y, "DB": FAR_Y}}
+JOINT_X = {"DA": (-700, ROW_RIGHT + 700), "DB": (-1400, ROW_RIGHT + 1400)}
 
 # Wells and rings
 NTAP_INNER = (-700, ROW_BOTTOM - 700, ROW_RIGHT + 700, ROW_TOP + 1800)
@@ -189,7 +194,7 @@ def strip_net(index):
     return "DA" if unit == "A" else "DB"
 
 
-def pair(half):
+def pair(half, drains):
     # diffusion and implant
     half.box("diff", 0, ROW_BOTTOM, ROW_RIGHT, ROW_TOP)
     half.box("psdm", -IMPLANT, ROW_BOTTOM - IMPLANT, ROW_RIGHT + IMPLANT, ROW_TOP + IMPLANT)
@@ -223,20 +228,21 @@ def pair(half):
     half.via(-400, GATE_B_Y)
 
     # source and drain strips down to the channel buses
-    ends = {"S": S_Y - BUS // 2, "DA": FA_Y - BUS // 2, "DB": FB_Y - BUS // 2}
+    buses = {"S": S_Y} | drains
     for index in range(ROW_GATES + 1):
         x = index * PAIR_PITCH + PAIR_SD // 2
         net = strip_net(index)
         dummy = index % FINGERS != 0 and UNITS[index // FINGERS] == "D"
         strip(half, x, ROW_BOTTOM, ROW_TOP, li_above=(HEAD_LOW + 100 - ROW_TOP) if dummy else 0)
-        half.box("met1", x - 200, ends[net], x + 200, ROW_TOP - 60)
-        half.via(x, {"S": S_Y, "DA": FA_Y, "DB": FB_Y}[net])
+        half.box("met1", x - 200, buses[net] - BUS // 2, x + 200, ROW_TOP - 60)
+        half.via(x, buses[net])
         if net == "S":
             half.mcon(x, NTAP_INNER[1] - RING // 2)
 
     # channel buses of this half
     half.box("met2", -1000, S_Y - BUS // 2, ROW_RIGHT + 1000, S_Y + BUS // 2)
-    half.box("met2", -1000, FA_Y - BUS // 2, ROW_RIGHT + 1000, FA_Y + BUS // 2)
+    for y in (NEAR_Y, FAR_Y):
+        half.box("met2", -1600, y - BUS // 2, ROW_RIGHT + 1600, y + BUS // 2)
 
     # well tied to the source, then the substrate ring
     x0, y0, x1, y1 = NTAP_INNER
@@ -346,9 +352,11 @@ def chopper(half):
 # -----------------------------------------------------------------------------
 
 def build():
-    half = Half()
-    pair(half)
-    chopper(half)
+    halves = {}
+    for name in HALVES:
+        halves[name] = Half()
+        pair(halves[name], DRAINS[name])
+        chopper(halves[name])
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("gm12")
@@ -365,20 +373,20 @@ def build():
     # both halves, the lower one mirrored about y = 0
     for name, nets in HALVES.items():
         sign = 1 if name == "upper" else -1
-        for layer, x0, y0, x1, y1 in half.shapes:
+        for layer, x0, y0, x1, y1 in halves[name].shapes:
             put(layer, x0, sign * y0, x1, sign * y1)
-        for layer, label, x, y in half.labels:
+        for layer, label, x, y in halves[name].labels:
             text(layer, nets.get(label, label), x, sign * y)
         text("met2", nets["S"], ROW_RIGHT // 2, sign * S_Y)
 
-    # shared drain bus and the joints of the fold-node buses
-    put("met2", -1000, FB_Y - BUS // 2, ROW_RIGHT + 1000, FB_Y + BUS // 2)
-    text("met2", "FB", ROW_RIGHT // 2, FB_Y)
-    text("met2", "FA", ROW_RIGHT // 2, FA_Y)
-    for x in (-700, ROW_RIGHT + 700):
-        put("met1", x - 200, -FA_Y - 200, x + 200, FA_Y + 200)
-        for y in (-FA_Y, FA_Y):
-            put("via", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+    # joints of the fold-node buses of the two halves
+    for drain, port in (("DA", "FA"), ("DB", "FB")):
+        upper, lower = DRAINS["upper"][drain], -DRAINS["lower"][drain]
+        text("met2", port, ROW_RIGHT // 2, upper)
+        for x in JOINT_X[drain]:
+            put("met1", x - 200, min(upper, lower) - 200, x + 200, max(upper, lower) + 200)
+            for y in (upper, lower):
+                put("via", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
 
     # clock columns joining both choppers
     for clock, x in CLOCK_X.items():

@@ -49,16 +49,24 @@ def test_every_port_is_labelled_on_metal(cell):
     assert set(ports) <= labelled
 
 
-def test_halves_are_mirror_images(cell):
+def test_halves_are_mirror_images_outside_the_channel(cell):
+    # The drain buses between the rows differ on purpose, so that FA and FB
+    # each own one bus beside a source bus.
     def shapes(sign):
         found = set()
         for polygon in cell.polygons:
             (x0, y0), (x1, y1) = polygon.bounding_box()
-            if sign * y0 > 0 and sign * y1 > 0:
-                low, high = sorted((sign * y0, sign * y1))
+            low, high = sorted((sign * y0, sign * y1))
+            if low >= layout.S_Y / 1000 - 0.5:
                 found.add((polygon.layer, polygon.datatype, round(x0, 3), round(x1, 3), round(low, 3), round(high, 3)))
         return found
 
     upper = shapes(1)
     assert len(upper) > 1000
     assert upper == shapes(-1)
+
+
+def test_fold_buses_alternate_between_halves():
+    upper, lower = layout.DRAINS["upper"], layout.DRAINS["lower"]
+    assert upper["DA"] == lower["DB"] and upper["DB"] == lower["DA"]
+    assert max(upper.values()) < layout.S_Y
