@@ -129,3 +129,20 @@ gm12_edge -j 2`` and the mismatch figure from the same with ``--schematic
 --corner tt --samples 10``. Those of the earlier layouts come from the same
 deck run by hand in ngspice on ``signoff extract signoff/gm12.toml gm12`` of
 each layout at tt, with reltol 1e-6 (reltol 1e-5 agrees within 0.01 fC).
+
+5. The fold nodes carried unequal capacitance
+---------------------------------------------
+
+In the layout above, both rows took their B drains to one bus on the axis and
+their A drains to a bus of each half, beside the source bus. The extraction
+gave FA 105.3 fF and FB 87.9 fF in all, and 39.9 fF from FA to the two source
+nets against 24.4 fF from FB. The sources follow the common mode of the gates,
+so an unequal coupling to them turns every common-mode dip of the gates into
+a differential current at the fold nodes.
+
+Each half now has a bus beside its source bus and one beside the axis, and the
+upper row takes its A drains to the outer bus while the lower row takes its B
+drains there. FA and FB now carry 106.3 fF and 106.3 fF, and 32.2 fF each to
+the source nets. The edge charge stays at 0.085 and 0.091 fC at tt and ff_hot,
+because the bench holds the fold nodes, and the gm12 rows, DRC and LVS pass.
+The rows moved 0.5 um apart to make room for the second bus.
