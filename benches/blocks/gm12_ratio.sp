@@ -46,6 +46,11 @@ VFB      FB      0       0.55
 
 XGM      AVSS INP INN FBP FBN FA FB P1 P1B P2 P2B S1 S2 gm12
 
+* The ratio is judged at the 1e-4 level, which the default tolerances of the
+* operating point do not resolve (they put S1 and S2 17 uV apart and the ratio
+* 0.024% off on the extracted block at tt).
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -146,3 +146,16 @@ drains there. FA and FB now carry 106.3 fF and 106.3 fF, and 32.2 fF each to
 the source nets. The edge charge stays at 0.085 and 0.091 fC at tt and ff_hot,
 because the bench holds the fold nodes, and the gm12 rows, DRC and LVS pass.
 The rows moved 0.5 um apart to make room for the second bus.
+
+6. The ratio bench was limited by its tolerances
+------------------------------------------------
+
+After the changes above the extracted block read Gm1/Gm2 = 1.00036 at tt,
+1.0000 at ss_cold and 1.0001 at ff_hot, against 1.00012 at every corner on the
+schematic. S1 and S2 settled 17 uV apart, although the two halves of the
+extraction are the same netlist, and with the bridge and tap resistances made
+equal the ratio read exactly 1. The default tolerances of the operating point
+were the cause: with reltol 1e-6, vntol 1e-9 and abstol 1e-15 in the deck the
+extracted block reads 1.00011 at every corner, and the schematic 1.00012. The
+runs are ``signoff sim signoff/gm12.toml gm12_ratio -j 2``, with and without
+``--schematic``.
