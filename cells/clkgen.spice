@@ -93,7 +93,7 @@ XM8 n7 AVDD B  AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=
 .ends clkgen_leak
 
 * RUN is high while CHOP has edges. HOLD is high from any RANGE edge for
-* about 21 CHOP periods.
+* about 14 CHOP periods.
 .subckt clkgen_guard AVDD AVSS P1 P1B P2 RANGE RUN RUNB HOLD HOLDB
 
 * Watchdog. The dead time of P1 and P2 at every CHOP edge charges 2 pF to
@@ -126,13 +126,14 @@ XX3  rdel  xa    xc   AVDD AVSS clkgen_nand2
 XX4  xb    xc    edge AVDD AVSS clkgen_nand2
 XXI  edge  edgen AVDD AVSS clkgen_inv wn=1 wp=2
 
-* Range hold. A RANGE edge charges 1 pF to AVDD, and a 40 fF capacitor,
-* filled from it during P1 and emptied during P2, takes about 3.5% of its charge
-* in every CHOP period. The count of periods rests on a capacitor ratio and
-* the trip point of the restoring stage, not on a current.
+* Range hold. A RANGE edge charges 0.65 pF to AVDD, and a 40 fF capacitor,
+* filled from it during P1 and emptied during P2, takes about 5.5% of its
+* charge in every CHOP period. The count of periods rests on a capacitor
+* ratio and the trip point of the restoring stage, not on a current. The
+* hold must end well before the RRL is needed again, 0.5 ms after the edge.
 * charge switch
 XMHC timer edgen AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCH  timer AVSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCH  timer AVSS sky130_fd_pr__cap_mim_m3_1 W=18 L=18
 * share switches, minimum size
 XMSN timer P1  share AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSP timer P1B share AVDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -149,7 +150,7 @@ XHR3 HOLD   HOLDB  AVDD AVSS clkgen_inv wn=1 wp=2
 * -----------------------------------------------------------------------------
 
 .subckt clkgen AVDD AVSS CLK RANGE TRIM3 TRIM2 TRIM1 TRIM0 RRL_EN P1 P1B P2 P2B
-+ Q1 Q1B Q2 Q2B SEL80 SEL16 T0 T0B T1 T1B T2 T2B T3 T3B EN ENB
++ Q1 Q1B Q2 Q2B SEL80 SEL16 T0 T0B T1 T1B T2 T2B T3 T3B EN ENB HOLD HOLDB
 
 * CLK Schmitt trigger
 XMN1 clkx  CLK   AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -246,9 +247,8 @@ XLQ2 Q2 q2late AVDD AVSS clkgen_delay lr=240
 * Clock watchdog and range hold
 * -----------------------------------------------------------------------------
 
-* RUN gates the RRL enable below. HOLD and HOLDB are internal nets until the
-* RRL takes them.
-XGRD AVDD AVSS P1 P1B P2 RANGE run runb hold holdb clkgen_guard
+* RUN gates the RRL enable below, and HOLD opens the RRL's integrator input
+XGRD AVDD AVSS P1 P1B P2 RANGE run runb HOLD HOLDB clkgen_guard
 
 * -----------------------------------------------------------------------------
 * Static controls

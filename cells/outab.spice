@@ -61,4 +61,17 @@ XMCB     DB      VOCM    TC      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=10    L=2
 XMDA     CMC     CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=9     L=8    ad=2.61   as=2.61   pd=18.58   ps=18.58
 XMDB     DB      DB      AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=9     L=8    ad=2.61   as=2.61   pd=18.58   ps=18.58
 
+* -----------------------------------------------------------------------------
+* MIM bottom plates
+* -----------------------------------------------------------------------------
+
+* Metal3 plates over field at 12.4 aF/um2 and 41 aF/um of edge. The m3_2
+* halves sit above the m3_1 halves and add nothing to the substrate.
+CBCSP    CSP     AVSS    335f
+CBCSN    CSN     AVSS    335f
+CBGNP    GNP     AVSS    39f
+CBGPP    GPP     AVSS    39f
+CBGNN    GNN     AVSS    39f
+CBGPN    GPN     AVSS    39f
+
 .ends outab

@@ -2,7 +2,8 @@
 * rrl.spice : ripple reduction loop, sense to fold-node correction
 * =============================================================================
 
-.subckt rrl AVDD AVSS OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP_RRL IN_RRL
+.subckt rrl AVDD AVSS OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP_RRL IN_RRL HOLD
++ HOLDB
 
 * -----------------------------------------------------------------------------
 * Bias references
@@ -66,22 +67,36 @@ Cw_buffer_n buffer_n AVSS 4f
 * -----------------------------------------------------------------------------
 
 * Switches on the non-overlapping phases
-XMC3A  buffer_p  P1        summing_p AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26   ps=2.26
-XMC3B  buffer_n  P1        summing_n AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26   ps=2.26
-XMC3C  buffer_p  P2        summing_n AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26   ps=2.26
-XMC3D  buffer_n  P2        summing_p AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26   ps=2.26
+XMC3A  path_p    P1        summing_p AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26   ps=2.26
+XMC3B  path_n    P1        summing_n AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26   ps=2.26
+XMC3C  path_p    P2        summing_n AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26   ps=2.26
+XMC3D  path_n    P2        summing_p AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26   ps=2.26
 
 * Half-width dummies on the complement phases
-* Every buffer and summing node carries one P1B and one P2B dummy, so both
+* Every path and summing node carries one P1B and one P2B dummy, so both
 * sides of each switch see the same compensation.
-XMD3A  buffer_p  P1B       buffer_p  AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
-XMD3B  buffer_n  P1B       buffer_n  AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
-XMD3C  buffer_p  P2B       buffer_p  AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
-XMD3D  buffer_n  P2B       buffer_n  AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMD3A  path_p    P1B       path_p    AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMD3B  path_n    P1B       path_n    AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMD3C  path_p    P2B       path_p    AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMD3D  path_n    P2B       path_n    AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
 XMD3E  summing_p P1B       summing_p AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
 XMD3F  summing_n P1B       summing_n AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
 XMD3G  summing_n P2B       summing_n AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
 XMD3H  summing_p P2B       summing_p AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+
+* -----------------------------------------------------------------------------
+* Range hold
+* -----------------------------------------------------------------------------
+
+* While HOLD is high after a RANGE edge, the series gates leave the summing
+* nodes floating, so Cint keeps its charge, and the short takes the
+* differential current that the output step drives through Cs and CB1.
+XMHSP  buffer_p  HOLDB     path_p    AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMHSQ  buffer_p  HOLD      path_p    AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMHSN  buffer_n  HOLDB     path_n    AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMHSM  buffer_n  HOLD      path_n    AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMHBN  buffer_p  HOLD      buffer_n  AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMHBP  buffer_p  HOLDB     buffer_n  AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 
 * -----------------------------------------------------------------------------
 * Gm3 integrator
@@ -162,5 +177,21 @@ XMRSN  summing_p ENB       summing_n AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2  
 XMRSP  summing_p EN        summing_n AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XMRCN  control_p ENB       control_n AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
 XMRCP  control_p EN        control_n AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+
+* -----------------------------------------------------------------------------
+* Wells and MIM bottom plates
+* -----------------------------------------------------------------------------
+
+* Source-tied n-wells at about 1.6 times the gate area and 0.1 fF/um2, the
+* figure that the extraction of the drawn gm12 wells gave
+CWT3     tail3     AVSS  120f
+CWT4     tail4     AVSS  40f
+
+* Metal3 plates over field at 12.4 aF/um2 and 41 aF/um of edge, on the
+* second terminal of Cs and Cint. Those of XCOP and XCON lie on AVSS.
+CBSNP    sense_p   AVSS  60f
+CBSNN    sense_n   AVSS  60f
+CBSMN    summing_n AVSS  271f
+CBSMP    summing_p AVSS  271f
 
 .ends rrl

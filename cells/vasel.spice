@@ -16,10 +16,11 @@ XGM12  AVSS INP INN FBP FBN FA FB P1 P1B P2 P2B GM_S1 GM_S2 gm12
 XGM12T AVDD AVSS IN_GM GM_S1 GM_S2 gm12_tail
 XFCSUM AVDD AVSS FA FB Q1 Q1B Q2 Q2B IP_FCS IN_FCS CMC CSP CSN GPP GNP GPN GNN
 + fcsum
-XRRL   AVDD AVSS OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP_RRL IN_RRL rrl
+XRRL   AVDD AVSS OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP_RRL IN_RRL HOLD HOLDB
++ rrl
 XBIAS  AVDD AVSS IN_GM IP_FCS IN_FCS IP_OUT IN_OUT IP_RRL IN_RRL bias
 XCLK   AVDD AVSS CLK RANGE TRIM3 TRIM2 TRIM1 TRIM0 RRL_EN P1 P1B P2 P2B Q1 Q1B
-+ Q2 Q2B SEL80 SEL16 T0 T0B T1 T1B T2 T2B T3 T3B EN ENB clkgen
++ Q2 Q2B SEL80 SEL16 T0 T0B T1 T1B T2 T2B T3 T3B EN ENB HOLD HOLDB clkgen
 
 .ends vasel_core
 

@@ -50,7 +50,7 @@ CLN OUTN 0 20p
 VFA FA 0 0.55
 VFB FB 0 0.55
 
-XDUT AVDD 0 OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP IN rrl
+XDUT AVDD 0 OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP IN 0 AVDD rrl
 
 IACP 0 XDUT.control_p DC 0 AC 0.5
 IACN 0 XDUT.control_n DC 0 AC 0.5

@@ -54,7 +54,7 @@ CLN OUTN 0 20p
 VFA FA 0 0.55
 VFB FB 0 0.55
 
-XDUT AVDD 0 OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP IN rrl
+XDUT AVDD 0 OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP IN 0 AVDD rrl
 
 * Integrator outputs, forced only in the second run
 VFP force_p 0 1.07

@@ -23,7 +23,7 @@ VEN  en_s  0 PWL(0 0 {t_en} 0 {t_en+edge} {vdd})
 VTIE TIE 0 0
 
 XCLK AVDD 0 CLK TIE TIE TIE TIE TIE en_s P1 P1B P2 P2B Q1 Q1B Q2 Q2B
-+ SEL80 SEL16 T0 T0B T1 T1B T2 T2B T3 T3B EN ENB clkgen
++ SEL80 SEL16 T0 T0B T1 T1B T2 T2B T3 T3B EN ENB HOLD HOLDB clkgen
 
 * Gate loads of CH1, CH1F and CH2 on the phases
 CP1  P1  0 0.25p
@@ -49,7 +49,7 @@ CLN OUTN 0 20p
 VFA FA 0 0.55
 VFB FB 0 0.55
 
-XDUT AVDD 0 OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP IN rrl
+XDUT AVDD 0 OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP IN HOLD HOLDB rrl
 
 * The drift is a few uV over the window, so the tolerances are tight.
 .options reltol=1e-6 abstol=1e-13 vntol=1e-9 chgtol=1e-18
@@ -57,7 +57,7 @@ XDUT AVDD 0 OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP IN rrl
 .control
 set num_threads=1
 save v(xdut.control_p) v(xdut.control_n) v(xdut.summing_p) v(xdut.summing_n)
-tran 20n 550u 0 50n
+tran 20n 350u 0 50n
 
 if length(v(xdut.control_p)) < 100
   echo "error: the transient run stopped early"
@@ -65,18 +65,18 @@ if length(v(xdut.control_p)) < 100
 end
 
 * -----------------------------------------------------------------------------
-* Drift over 400 us
+* Drift over 200 us
 * -----------------------------------------------------------------------------
 * Whole-period averages cancel the chopped triangle on Cint. The current is
 * the one that flows into one summing node and out of the other.
 
 let vdiff = v(xdut.control_p) - v(xdut.control_n)
 meas tran v_early avg vdiff from=118.77u to=143.77u
-meas tran v_late  avg vdiff from=518.77u to=543.77u
+meas tran v_late  avg vdiff from=318.77u to=343.77u
 let vin = v(xdut.summing_p) - v(xdut.summing_n)
-meas tran v_input avg vin from=518.77u to=543.77u
-meas tran v_swing pp vdiff from=518.77u to=543.77u
-let drift_v_per_s = (v_late - v_early) / 400u
+meas tran v_input avg vin from=318.77u to=343.77u
+meas tran v_swing pp vdiff from=318.77u to=343.77u
+let drift_v_per_s = (v_late - v_early) / 200u
 let ie_pa = 1e12 * 40p * abs(drift_v_per_s) / 2
 let gm3_offset_uv = 1e6 * v_input
 let buffer_dm_na  = 1e9 * 40p * v_swing / (2 * 12.5u)

@@ -34,7 +34,7 @@ VAEN  arrl_en 0 0
 * -----------------------------------------------------------------------------
 
 XDUT avdd 0 clk range trim3 trim2 trim1 trim0 rrl_en p1 p1b p2 p2b q1 q1b q2 q2b
-+ sel80 sel16 t0 t0b t1 t1b t2 t2b t3 t3b en enb clkgen
++ sel80 sel16 t0 t0b t1 t1b t2 t2b t3 t3b en enb hold holdb clkgen
 
 * 0.3 pF on each phase and 0.1 pF on each complement
 XCP1  p1  0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
@@ -47,7 +47,7 @@ XCQ1B q1b 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 XCQ2B q2b 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 
 XALT avdd 0 clkb arange atrim3 atrim2 atrim1 atrim0 arrl_en ap1 ap1b ap2 ap2b aq1 aq1b aq2 aq2b
-+ asel80 asel16 at0 at0b at1 at1b at2 at2b at3 at3b aen aenb clkgen
++ asel80 asel16 at0 at0b at1 at1b at2 at2b at3 at3b aen aenb ahold aholdb clkgen
 XAP1  ap1  0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XAP2  ap2  0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XAQ1  aq1  0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1

@@ -20,7 +20,7 @@ RRNG  rangesrc range 1k
 * -----------------------------------------------------------------------------
 
 XDUT avdd 0 clk range 0 0 0 0 0 p1 p1b p2 p2b q1 q1b q2 q2b
-+ sel80 sel16 t0 t0b t1 t1b t2 t2b t3 t3b en enb clkgen
++ sel80 sel16 t0 t0b t1 t1b t2 t2b t3 t3b en enb hold holdb clkgen
 XCP1  p1  0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XCP2  p2  0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XCQ1  q1  0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
@@ -32,7 +32,7 @@ XCQ2B q2b 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 
 .control
 set num_threads=1
-save v(avdd) v(xdut.chop) v(xdut.run) v(xdut.hold)
+save v(avdd) v(xdut.chop) v(xdut.run) v(hold)
 tran 10n 1.45m 0 200n uic
 
 let vhalf = v(avdd)[length(v(avdd)) - 1]/2
@@ -72,10 +72,10 @@ let rise_start = -1
 let fall_start = -1
 let rise_end = -1
 let fall_end = -1
-meas tran rise_start find v(xdut.hold) at=101u
-meas tran fall_start find v(xdut.hold) at=701u
-meas tran rise_end when v(xdut.hold)=$half fall=1 from=100u
-meas tran fall_end when v(xdut.hold)=$half fall=1 from=700u
+meas tran rise_start find v(hold) at=101u
+meas tran fall_start find v(hold) at=701u
+meas tran rise_end when v(hold)=$half fall=1 from=100u
+meas tran fall_end when v(hold)=$half fall=1 from=700u
 if (rise_start < 1.8*vhalf) | (fall_start < 1.8*vhalf)
   echo "error: HOLD is not high 1 us after a RANGE edge"
   quit 1

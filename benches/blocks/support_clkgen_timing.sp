@@ -29,7 +29,7 @@ CPACE  pacec 0 1p
 
 * 0.3 pF on each phase and 0.1 pF on each complement, as in support_clkgen
 XD40 avdd 0 clk40 0 0 0 0 0 0 p1 p1b p2 p2b q1 q1b q2 q2b
-+ s80 s16 t0 t0b t1 t1b t2 t2b t3 t3b en enb clkgen
++ s80 s16 t0 t0b t1 t1b t2 t2b t3 t3b en enb hold holdb clkgen
 XCP1  p1  0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XCP2  p2  0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XCQ1  q1  0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
@@ -40,7 +40,7 @@ XCQ1B q1b 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 XCQ2B q2b 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9
 
 XD60 avdd 0 clk60 0 0 0 0 0 0 sp1 sp1b sp2 sp2b sq1 sq1b sq2 sq2b
-+ ss80 ss16 st0 st0b st1 st1b st2 st2b st3 st3b sen senb clkgen
++ ss80 ss16 st0 st0b st1 st1b st2 st2b st3 st3b sen senb shold sholdb clkgen
 XSP1  sp1  0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XSP2  sp2  0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XSQ1  sq1  0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
