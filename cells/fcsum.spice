@@ -43,19 +43,24 @@ XRSB     RSB     AVSS    AVSS    sky130_fd_pr__res_high_po w=0.69 l=24.33
 * CH2N demodulator
 * -----------------------------------------------------------------------------
 
-* Small switches, because their edge charge sets the residual offset
-XSNA     CSP     Q1      FA      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
-XSNB     CSN     Q1      FB      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
-XSNC     CSN     Q2      FA      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
-XSND     CSP     Q2      FB      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
+* Small switches, because their edge charge sets the residual offset. L 1
+* doubles the on-resistance, which halves the current between the cascode
+* sources through the Q1/Q2 overlap.
+XSNA     CSP     Q1      FA      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
+XSNB     CSN     Q1      FB      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
+XSNC     CSN     Q2      FA      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
+XSND     CSP     Q2      FB      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
 
 * -----------------------------------------------------------------------------
 * NMOS cascodes
 * -----------------------------------------------------------------------------
 
-* 4 uA, gm/ID 16 at L 2 (0.18 uA/um), L 2 for the loop gain
-XMCNP    GNP     VCN     CSP     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=22    L=2    ad=6.38   as=6.38   pd=44.58   ps=44.58
-XMCNN    GNN     VCN     CSN     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=22    L=2    ad=6.38   as=6.38   pd=44.58   ps=44.58
+* 4 uA, gm/ID about 16 at L 4 (0.09 uA/um), W.L 176 um2. Their VGS
+* mismatch is the voltage that every edge moves the fold nodes by and that
+* the Q1/Q2 overlap shorts, so they are four times the area that the loop
+* gain needs (0.9 mV sigma between the two).
+XMCNP    GNP     VCN     CSP     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=44    L=4    ad=12.76  as=12.76  pd=88.58   ps=88.58
+XMCNN    GNN     VCN     CSN     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=44    L=4    ad=12.76  as=12.76  pd=88.58   ps=88.58
 
 * Gate: half-size replica over 275k, which puts the fold nodes near 0.55 V
 * and tracks the sink drop
@@ -73,18 +78,20 @@ XMLA2    LA      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=9     L=8
 XMLB1    LB      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=9     L=8    ad=2.61   as=2.61   pd=18.58   ps=18.58
 XMLB2    LB      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=9     L=8    ad=2.61   as=2.61   pd=18.58   ps=18.58
 
-XSPA     CPP     Q1B     LA      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
-XSPB     CPN     Q1B     LB      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
-XSPC     CPN     Q2B     LA      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
-XSPD     CPP     Q2B     LB      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
+XSPA     CPP     Q1B     LA      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
+XSPB     CPN     Q1B     LB      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
+XSPC     CPN     Q2B     LA      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
+XSPD     CPP     Q2B     LB      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
 
 * -----------------------------------------------------------------------------
 * PMOS cascodes
 * -----------------------------------------------------------------------------
 
-* 4 uA, gm/ID 14 at L 1 (0.34 uA/um)
-XMCPP    GPP     VCP     CPP     AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=12    L=1    ad=3.48   as=3.48   pd=24.58   ps=24.58
-XMCPN    GPN     VCP     CPN     AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=12    L=1    ad=3.48   as=3.48   pd=24.58   ps=24.58
+* 4 uA, gm/ID about 14 at L 2 (0.17 uA/um), W.L 48 um2, four times the
+* area that the loop gain needs, because the Q1B/Q2B overlap shorts their
+* sources as well (2.4 mV sigma between the two)
+XMCPP    GPP     VCP     CPP     AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=24    L=2    ad=6.96   as=6.96   pd=48.58   ps=48.58
+XMCPN    GPN     VCP     CPN     AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=24    L=2    ad=6.96   as=6.96   pd=48.58   ps=48.58
 
 * Gate: half-size replica under 250k, about 0.5 V across the loads
 XRCP     AVDD    RCP     AVSS    sky130_fd_pr__res_high_po w=0.35 l=249.92
