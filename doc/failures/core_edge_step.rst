@@ -1,0 +1,146 @@
+Step at every chopper edge from the CH2 overlap
+===============================================
+
+1 Design
+--------
+
+The summing stage demodulates at the sources of its NMOS cascodes (CSP, CSN),
+which are also the low-impedance ends of the 100 pF Miller capacitors, and at
+the sources of its PMOS cascodes (CPP, CPN). CH2N and CH2P make before they
+break, because a fold node left open for even a few nanoseconds slews at its
+4 µA over about 0.7 pF. clkgen gives the Q phases an overlap of 17.4 ns at tt.
+During the overlap all four CH2N switches are on, so CSP and CSN are tied
+through them and through the fold nodes.
+
+With the RRL on, the first cut showed a random step of 0.38 to 1.32 mV at
+every edge of the differential output on the ten tt samples. The step sets
+the RRL-on ripple floor and most of the RRL-on offset (119.4 µV worst, sample
+8). A step of 10 µV is 1 fC of differential charge into the Miller
+capacitors, which is the limit of the core_edge rows.
+
+2 Bench
+-------
+
+core_edge closes gm12, fcsum and outab at gain 80 with zero input, as
+core_tran does, and senses the current from each cascode source into its
+Miller capacitor with a zero-volt source. The clock phases are pulses through
+100 ohm that copy clkgen's edges at tt with its core loads, measured on the
+schematic of clkgen. The following table gives those times from each CHOP
+edge.
+
+=============================  ==========  ============
+Event                          Time (ns)   Edge (ns)
+=============================  ==========  ============
+Q1B falls, Q1 rises            0.6, 1.1    0.6, 0.8
+P2B rises, P2 falls            0.8, 1.9    1.3, 1.7
+Q2B rises, Q2 falls            18.0, 18.5  0.8, 0.7
+P1B falls, P1 rises            32.5, 33.7  1.0, 2.1
+=============================  ==========  ============
+
+Each probe first runs 67.5 µs to find the differential Gm4 current that
+nulls the chopped Miller current (the RRL's settled state), then runs 105 µs
+with it. The charge of an edge is the integral of I(CSP) minus I(CSN) within
+2 µs of the edge, less straight lines fitted from 2 to 6 µs on either side, so
+the chopped current's share is removed. The last rising and the last falling
+CHOP edge are printed separately, in fC, with the differential output step
+of the same edges. One sample takes about 40 s on one core.
+
+Without the Gm4 null the bench reads a different output step, because the
+chopped Miller current ramps the outputs, and the ramp current through the
+5 pF gate capacitors of outab moves the cascode currents and so the cascode
+sources. On sample 8 that part stepped CSP minus CSN by -378 µV at an edge,
+and 203 µV remained once the current was nulled. The worst Miller charge
+changed from 68.0 to 59.2 fC.
+
+3 Mechanism
+-----------
+
+The nominal sample gives no charge (below 0.01 fC), so every figure below is
+a mismatch figure from the ten tt samples on the schematic. The probes of
+core_edge on the first-cut fcsum, worst edge of each sample, are listed
+below.
+
+=====================================  ==============  ==========
+Probe                                  Range (fC)      Sample 8
+=====================================  ==============  ==========
+clkgen timing                          13.1 to 59.2    59.2
+dead time 5 ns                         12.5 to 57.0    57.0
+dead time 0                            12.5 to 57.2    57.2
+dummy and Q complements not leading    12.4 to 59.1    59.1
+dummies held on (P1B, P2B high)        13.2 to 59.3    59.3
+CH1 and CH1F held                      11.8 to 57.3    57.3
+CH2P held                              4.4 to 52.0     47.9
+Q overlap 5 ns, Q edges at 10 ns       8.7 to 29.5     29.5
+Q edges after P1/P2 make (45 ns)       14.0 to 60.8    60.8
+no Q overlap                           5.8 to 14.8     14.7
+ideal clocks                           4.8 to 11.2     10.0
+=====================================  ==============  ==========
+
+The dead time, the floating Gm1 gates, the dummy timing and the input
+choppers change the charge by under 4 fC on any sample. The overlap of the
+CH2 phases decides it. During the overlap the switches tie the two cascode
+sources, which differ by their VGS mismatch (CSP minus CSN 2.9 mV on sample
+8), and about 4 µA flows from one Miller node to the other until the overlap
+ends, as the figure below shows. .. figure:: ../core_edge_tt8.png
+
+   Differential Miller current, cascode source voltage and accumulated edge
+   charge at a rising CHOP edge of tt sample 8, first-cut fcsum, schematic.
+
+The part that the overlap adds is
+proportional to CSP minus CSN before the edge, at -12.5 fC/mV (-4.3 to -17
+over the twenty edges), which is 17.4 ns through about 1.4 kΩ. CH2P shorts
+CPP and CPN in the same way, and that charge reaches the Miller nodes through
+the output branch. It dominates on samples 5, 7 and 8.
+
+What is left with no overlap (4.8 to 11.2 fC) has two parts. Each fold node
+moves by CSP minus CSN at every edge, so its capacitance carries a charge of
+the same sign at every edge. The other part alternates in sign from edge to
+edge and follows the PMOS side (CH2P held removes most of it on samples 1, 2,
+6, 9 and 10).
+
+The earlier trial of FA-FB and LA-LB shorts on a window around each edge
+made the step larger, which this mechanism explains, because a fold-node
+short ties CSP and CSN through the CH2N switches for the whole window.
+Blanking at the fold nodes was therefore not tried again.
+
+4 Attempts
+----------
+
+The attempts are listed below with the worst edge over the ten tt samples,
+core_edge on the schematic. The Q overlap of 2.9 ns is a prototype of clkgen
+in which the Q delay resistors (XLQ1, XLQ2) are cut from lr=240 to lr=20,
+simulated at tt with the core loads (Q1 rising at 1.1 ns and Q2 falling at
+4.0 ns after CHOP); it was not run at the other corners.
+
+=====  ===================================================  =============  ===============  ===========
+No.    Change                                               Q overlap      Range (fC)       Sample 8
+=====  ===================================================  =============  ===============  ===========
+0      first cut                                            17.4 ns        13.1 to 59.2     59.2
+1      NMOS cascodes W 44 L 4 (4 times the area)            17.4 ns        8.9 to 34.3      34.3
+2      as 1, PMOS cascodes W 24 L 2 (4 times the area)      17.4 ns        10.0 to 32.1     32.1
+3      as 2, CH2N and CH2P switches L 1                     17.4 ns        7.9 to 23.0      23.0
+4      first cut, clkgen prototype                          2.9 ns         7.4 to 23.0      23.0
+5      as 3, clkgen prototype                               2.9 ns         5.2 to 11.3      10.9
+6      as 3, no overlap                                     0              4.8 to 10.7      9.0
+=====  ===================================================  =============  ===============  ===========
+
+Attempt 3 is in fcsum. At tt it keeps core_headroom at 0.063 V (0.073 V
+before), 0.088 V at ss_cold and 0.032 V at ff_hot, and the inner Miller loop
+at 64.7 and 54.6 degrees (differential and common mode) at tt, with at least
+63.3 and 54.6 degrees at the other corners. The fold nodes sit 10 mV lower,
+because the cascode gate references (XMCNR, XMCPR) still have the old
+lengths.
+
+5 Amplifier
+-----------
+
+To be filled from the ripple run.
+
+6 Open
+------
+
+No attempt meets the 1 fC limit. Even with no overlap the charge stays at
+4.8 to 10.7 fC, because the fold nodes and the load nodes swing by the
+cascode VGS mismatch at every edge. Reaching 1 fC needs that mismatch near
+0.1 mV, or a demodulator that does not move a capacitance between two nodes
+of different voltage.
