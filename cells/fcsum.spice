@@ -71,12 +71,15 @@ XRCN     RCN     AVSS    AVSS    sky130_fd_pr__res_high_po w=0.35 l=275.01
 * PMOS loads and CH2P
 * -----------------------------------------------------------------------------
 
-* 2 units per load, 4 uA, gm/ID 6 at L 8 (0.22 uA/um), W.L 144 um2.
-* The gate is the common-mode control from the CMFB amplifier.
-XMLA1    LA      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=9     L=8    ad=2.61   as=2.61   pd=18.58   ps=18.58
-XMLA2    LA      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=9     L=8    ad=2.61   as=2.61   pd=18.58   ps=18.58
-XMLB1    LB      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=9     L=8    ad=2.61   as=2.61   pd=18.58   ps=18.58
-XMLB2    LB      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=9     L=8    ad=2.61   as=2.61   pd=18.58   ps=18.58
+* 2 units per load, 4 uA, gm/ID 6 at L 16 (0.11 uA/um), W.L 576 um2.
+* CH2P hands each load to the other output branch at every edge, so their
+* current mismatch steps the NMOS cascode VGS, and with it the output, by
+* the mismatch over the cascode gm. The area holds that step to about 0.3 mV
+* sigma. The gate is the common-mode control from the CMFB amplifier.
+XMLA1    LA      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=18    L=16   ad=5.22   as=5.22   pd=36.58   ps=36.58
+XMLA2    LA      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=18    L=16   ad=5.22   as=5.22   pd=36.58   ps=36.58
+XMLB1    LB      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=18    L=16   ad=5.22   as=5.22   pd=36.58   ps=36.58
+XMLB2    LB      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=18    L=16   ad=5.22   as=5.22   pd=36.58   ps=36.58
 
 XSPA     CPP     Q1B     LA      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
 XSPB     CPN     Q1B     LB      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58

@@ -33,7 +33,7 @@ IBOP     AVDD    IP_OUT  2u
 * Clock phases through the driver impedance
 * -----------------------------------------------------------------------------
 * chop_p = 0 holds CH1 and CH1F in P2, chop_n = 0 holds CH2N in Q2, chop_l = 0
-* holds CH2P in Q2, and dummies = 0 holds the dummy phases high, so their channel charge stays.
+* holds CH2P in Q2, and dummies = 0 holds the dummy phases high.
 
 VP1      CP1     0       pulse(0 {chop_p*vdd} {first_edge+p_break+dead-p_edge/2} {p_edge} {p_edge} {half-dead-p_edge} {period})
 VP2      CP2     0       pulse({vdd} {(1-chop_p)*vdd} {first_edge+p_break-p_edge/2} {p_edge} {p_edge} {half+dead-p_edge} {period})
@@ -104,8 +104,9 @@ set wr_singlescale
 save i(vmp) i(vmn) v(outp) v(outn)
 
 * Each probe first runs to find the differential Gm4 current that nulls the
-* chopped Miller current, then runs again with it. A failed meas leaves low or
-* high undefined in the new plot, which stops the run with an error.
+* chopped Miller current, then runs again with it. The two averaging windows
+* keep 2 us from the edges and lie inside the first run, because ngspice clamps a
+* window that overruns the run and returns a wrong average without an error.
 
 * Clocks of clkgen
 tran 2n 67.5u 0 50n
