@@ -1,5 +1,5 @@
-Step at every chopper edge from the CH2 overlap
-===============================================
+Output step at every chopper edge
+=================================
 
 1 Design
 --------
@@ -9,14 +9,14 @@ which are also the low-impedance ends of the 100 pF Miller capacitors, and at
 the sources of its PMOS cascodes (CPP, CPN). CH2N and CH2P make before they
 break, because a fold node left open for even a few nanoseconds slews at its
 4 µA over about 0.7 pF. clkgen gives the Q phases an overlap of 17.4 ns at tt.
-During the overlap all four CH2N switches are on, so CSP and CSN are tied
-through them and through the fold nodes.
 
-With the RRL on, the first cut showed a random step of 0.38 to 1.32 mV at
-every edge of the differential output on the ten tt samples. The step sets
-the RRL-on ripple floor and most of the RRL-on offset (119.4 µV worst, sample
-8). A step of 10 µV is 1 fC of differential charge into the Miller
-capacitors, which is the limit of the core_edge rows.
+The differential output moves at an edge by the charge that reaches the
+Miller capacitors over Cm, plus any step of CSP minus CSN, which the output
+follows at once. With the RRL on, the first cut showed a random step of 0.38
+to 1.32 mV at every edge on the ten tt samples. The step sets the RRL-on
+ripple floor and most of the RRL-on offset (119.4 µV worst, sample 8). The
+ripple and offset rows need it below 10 µV, which is 1 fC of differential
+charge into the Miller capacitors.
 
 2 Bench
 -------
@@ -41,27 +41,31 @@ Each probe first runs 67.5 µs to find the differential Gm4 current that
 nulls the chopped Miller current (the RRL's settled state), then runs 105 µs
 with it. The charge of an edge is the integral of I(CSP) minus I(CSN) within
 2 µs of the edge, less straight lines fitted from 2 to 6 µs on either side, so
-the chopped current's share is removed. The last rising and the last falling
-CHOP edge are printed separately, in fC, with the differential output step
-of the same edges. One sample takes about 40 s on one core.
+the chopped current's share is removed. The output step is the jump between
+straight lines fitted to the differential output in the same windows. The
+last rising and the last falling CHOP edge are printed separately. One sample
+takes about 40 s on one core.
 
-Without the Gm4 null the bench reads a different output step, because the
-chopped Miller current ramps the outputs, and the ramp current through the
-5 pF gate capacitors of outab moves the cascode currents and so the cascode
-sources. On sample 8 that part stepped CSP minus CSN by -378 µV at an edge,
-and 203 µV remained once the current was nulled. The worst Miller charge
-changed from 68.0 to 59.2 fC.
+Without the Gm4 null the output ramps, and the ramp current through the 5 pF
+gate capacitors of outab moves the cascode currents and so the cascode
+sources. On sample 8 of the first cut that part stepped CSP minus CSN by -378
+µV at an edge, and 203 µV remained once the current was nulled.
 
 3 Mechanism
 -----------
 
-The nominal sample gives no charge (below 0.01 fC), so every figure below is
-a mismatch figure from the ten tt samples on the schematic. The probes of
-core_edge on the first-cut fcsum, worst edge of each sample, are listed
-below.
+The nominal sample gives no charge and no step, so every figure below is a
+mismatch figure from the ten tt samples on the schematic, worst edge of each
+sample. The step has two causes, a charge into the Miller capacitors and a
+step of the cascode sources.
+
+3.1 Charge from the CH2 overlap
+...............................
+
+The probes of core_edge on the first-cut fcsum are listed below.
 
 =====================================  ==============  ==========
-Probe                                  Range (fC)      Sample 8
+Probe                                  Charge (fC)     Sample 8
 =====================================  ==============  ==========
 clkgen timing                          13.1 to 59.2    59.2
 dead time 5 ns                         12.5 to 57.0    57.0
@@ -81,39 +85,61 @@ choppers change the charge by under 4 fC on any sample. The overlap of the
 CH2 phases decides it. During the overlap the switches tie the two cascode
 sources, which differ by their VGS mismatch (CSP minus CSN 2.9 mV on sample
 8), and about 4 µA flows from one Miller node to the other until the overlap
-ends, as the figure below shows. .. figure:: ../core_edge_tt8.png
+ends, as the figure below shows.
+
+.. figure:: ../core_edge_tt8.png
 
    Differential Miller current, cascode source voltage and accumulated edge
    charge at a rising CHOP edge of tt sample 8, first-cut fcsum, schematic.
 
-The part that the overlap adds is
-proportional to CSP minus CSN before the edge, at -12.5 fC/mV (-4.3 to -17
-over the twenty edges), which is 17.4 ns through about 1.4 kΩ. CH2P shorts
-CPP and CPN in the same way, and that charge reaches the Miller nodes through
-the output branch. It dominates on samples 5, 7 and 8.
+The part that the overlap adds is proportional to CSP minus CSN before the
+edge, at -12.5 fC/mV (-4.3 to -17 over the twenty edges), which is 17.4 ns
+through about 1.4 kΩ. CH2P shorts CPP and CPN in the same way, and that
+charge reaches the Miller nodes through the output branch. It dominates on
+samples 5, 7 and 8. With no overlap, 4.8 to 11.2 fC is left, because each
+fold node and each load node moves by the cascode VGS mismatch at every edge.
 
-What is left with no overlap (4.8 to 11.2 fC) has two parts. Each fold node
-moves by CSP minus CSN at every edge, so its capacitance carries a charge of
-the same sign at every edge. The other part alternates in sign from edge to
-edge and follows the PMOS side (CH2P held removes most of it on samples 1, 2,
-6, 9 and 10).
+3.2 Step of the cascode sources
+...............................
+
+CH2P hands each PMOS load to the other output branch at every edge. The
+branch current then changes by the load mismatch, and the NMOS cascode VGS
+and CSP minus CSN change by that current over the cascode gm (about 64 µS).
+The output follows CSP minus CSN with no charge on Cm, and the step
+alternates in sign from edge to edge, so it is a square wave that the RRL
+cannot null. The probes on fcsum attempt 3 (section 4) show it.
+
+=====================================  ================  ==============
+Probe                                  Charge (fC)       Step (µV)
+=====================================  ================  ==============
+clkgen timing                          7.9 to 23.0       381 to 1134
+no Q overlap                           4.8 to 10.7       326 to 1160
+ideal clocks                           4.1 to 9.9        309 to 1170
+CH1 and CH1F held                      6.3 to 21.1       351 to 1097
+CH2P held                              0.9 to 18.7       7 to 186
+=====================================  ================  ==============
+
+Only holding CH2P removes the step. The charge of 7.9 to 23.0 fC accounts for
+80 to 230 µV of it.
 
 The earlier trial of FA-FB and LA-LB shorts on a window around each edge
-made the step larger, which this mechanism explains, because a fold-node
-short ties CSP and CSN through the CH2N switches for the whole window.
-Blanking at the fold nodes was therefore not tried again.
+made the step larger, which section 3.1 explains, because a fold-node short
+ties CSP and CSN through the CH2N switches for the whole window. Blanking at
+the fold nodes was therefore not tried again.
 
 4 Attempts
 ----------
 
-The attempts are listed below with the worst edge over the ten tt samples,
-core_edge on the schematic. The Q overlap of 2.9 ns is a prototype of clkgen
-in which the Q delay resistors (XLQ1, XLQ2) are cut from lr=240 to lr=20,
-simulated at tt with the core loads (Q1 rising at 1.1 ns and Q2 falling at
-4.0 ns after CHOP); it was not run at the other corners.
+The attempts on the charge are listed below with the worst edge over the ten
+tt samples, core_edge on the schematic. The Q overlap of 2.9 ns is a
+prototype of clkgen in which the Q delay resistors (XLQ1, XLQ2) are cut from
+lr=240 to lr=20, simulated at tt with the core loads (Q1 rising at 1.1 ns and
+Q2 falling at 4.0 ns after CHOP, and the same for Q1B and Q2B). It was not
+run at the other corners, and the plan's 10 ns minimum overlap would have to
+go.
 
 =====  ===================================================  =============  ===============  ===========
-No.    Change                                               Q overlap      Range (fC)       Sample 8
+No.    Change                                               Q overlap      Charge (fC)      Sample 8
 =====  ===================================================  =============  ===============  ===========
 0      first cut                                            17.4 ns        13.1 to 59.2     59.2
 1      NMOS cascodes W 44 L 4 (4 times the area)            17.4 ns        8.9 to 34.3      34.3
@@ -124,23 +150,38 @@ No.    Change                                               Q overlap      Range
 6      as 3, no overlap                                     0              4.8 to 10.7      9.0
 =====  ===================================================  =============  ===============  ===========
 
-Attempt 3 is in fcsum. At tt it keeps core_headroom at 0.063 V (0.073 V
-before), 0.088 V at ss_cold and 0.032 V at ff_hot, and the inner Miller loop
-at 64.7 and 54.6 degrees (differential and common mode) at tt, with at least
-63.3 and 54.6 degrees at the other corners. The fold nodes sit 10 mV lower,
-because the cascode gate references (XMCNR, XMCPR) still have the old
-lengths.
+The attempts on the step of the cascode sources are listed below, on the same
+bench and samples. A change in the number of devices draws a new mismatch
+for every sample, so only attempts with the same devices compare sample by
+sample.
+
+=====  ===================================================  ===============  ===============
+No.    Change                                               Step (µV)        Charge (fC)
+=====  ===================================================  ===============  ===============
+3      as above                                             381 to 1134      7.9 to 23.0
+7      as 3, PMOS loads W 18 L 16 (4 times the area)        206 to 585       5.5 to 21.4
+8      as 3, four load units of W 18 L 16 (new draw)        166 to 753       6.2 to 22.4
+=====  ===================================================  ===============  ===============
+
+Attempt 7 halves the step on every sample, as the load mismatch predicts,
+and is in fcsum. It keeps every other core row met at the three corners:
+core_headroom at 0.063 V at tt (0.073 V before), 0.088 V at ss_cold and
+0.032 V at ff_hot, the inner Miller loop at 63.3 degrees or more
+(differential) and 54.6 degrees or more (common mode), the main loop at 89
+degrees, the CMFB loop at 104 degrees, and the open-loop gain at 103 dB or
+more. The fold nodes sit 10 mV lower, because the cascode gate references
+(XMCNR, XMCPR) still have the old lengths.
 
 5 Amplifier
 -----------
 
-To be filled from the ripple run.
+To be filled from the ripple runs.
 
 6 Open
 ------
 
-No attempt meets the 1 fC limit. Even with no overlap the charge stays at
-4.8 to 10.7 fC, because the fold nodes and the load nodes swing by the
-cascode VGS mismatch at every edge. Reaching 1 fC needs that mismatch near
-0.1 mV, or a demodulator that does not move a capacitance between two nodes
-of different voltage.
+No attempt meets the 1 fC or the 10 µV limit. The step of the cascode
+sources is the load mismatch over the cascode gm, so area alone would need
+about 2000 times the first cut's load area. The charge stays at 4.8 to 10.7
+fC even with no overlap, because the fold and load nodes swing by the cascode
+VGS mismatch at every edge.
