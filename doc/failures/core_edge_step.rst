@@ -172,16 +172,79 @@ degrees, the CMFB loop at 104 degrees, and the open-loop gain at 103 dB or
 more. The fold nodes sit 10 mV lower, because the cascode gate references
 (XMCNR, XMCPR) still have the old lengths.
 
+A prototype of outab and fcsum that splits each Miller capacitor, the m3_1
+half (50 pF) to the NMOS cascode source as now and the m3_2 half to the PMOS
+cascode source (CPP, CPN, brought out of fcsum as ports), cancels most of the
+alternating step, because a change of the branch current moves the two
+cascode sources in opposite directions. The following table gives it on the
+fcsum of attempt 7, with the bench's null taken from all four Miller
+currents. The main loop keeps 90 degrees and the CMFB loop 84.9 degrees at
+tt. The inner loops were not checked, because core_inner breaks the loop at
+the NMOS cascode source alone, and no other corner was run.
+
+=====  ===================================================  =============  ===============
+No.    Change                                               Q overlap      Step (µV)
+=====  ===================================================  =============  ===============
+9      as 7, Miller capacitors split 50/50 (prototype)      17.4 ns        36 to 338
+10     as 9, clkgen prototype                               2.9 ns         17 to 204
+=====  ===================================================  =============  ===============
+
 5 Amplifier
 -----------
 
-To be filled from the ripple runs.
+The ripple bench was run on the ten tt samples with fcsum at attempt 3 and
+at attempt 7 (signoff sim of the ripple bench at tt, schematic, clkgen as it
+is). The following table compares the three runs. The ripple bench draws
+its own mismatch, so its samples are not those of core_edge.
+
+==========================  ===============  ===============  ===============
+Figure                      First cut        Attempt 3        Attempt 7
+==========================  ===============  ===============  ===============
+edge_step80_uv              380 to 1320      367 to 1305      190 to 730
+edge_step16_uv              not recorded     356 to 1160      171 to 606
+offset_uv, worst (sample)   119.4 (8)        102.1 (1)        102.2 (1)
+reduction_db, worst         5.1 (7)          4.6 (7)          -4.8 (7)
+chopper_slips               not recorded     0 to 1           0 to 3
+==========================  ===============  ===============  ===============
+
+The step follows core_edge's output step, not its charge. Attempt 3 cut the
+worst charge by 2.6 times and left the step where it was, and attempt 7
+halved it. The offset did not follow the step. Every sample's offset agrees
+within 0.1 µV between attempts 3 and 7, so the RRL-on offset of these samples
+is not made by the alternating step. The worst reduction is set by sample 7,
+whose RRL-off ripple fell to 76 µV at gain 80 with the new loads, under its
+RRL-on floor of 91 µV. Samples 1, 6, 7 and 8 slipped chopper periods in the
+attempt 7 run, which corrupts their figures by an unknown amount.
+
+The figures of each sample of the attempt 7 run are listed below.
+
+======  ===========  ============  ============  ============  =====
+Sample  Offset (µV)  Reduct. (dB)  Step 80 (µV)  Step 16 (µV)  Slips
+======  ===========  ============  ============  ============  =====
+1       102.2        34.6          355           246           2
+2       25.0         30.9          190           185           0
+3       21.1         33.8          220           202           0
+4       64.2         27.9          730           606           0
+5       32.2         34.0          376           283           0
+6       44.0         19.3          439           171           3
+7       12.3         -4.8          422           275           2
+8       74.8         42.2          227           281           1
+9       78.8         31.2          484           343           0
+10      53.5         35.6          368           405           0
+======  ===========  ============  ============  ============  =====
 
 6 Open
 ------
 
 No attempt meets the 1 fC or the 10 µV limit. The step of the cascode
 sources is the load mismatch over the cascode gm, so area alone would need
-about 2000 times the first cut's load area. The charge stays at 4.8 to 10.7
-fC even with no overlap, because the fold and load nodes swing by the cascode
-VGS mismatch at every edge.
+about 2000 times the first cut's load area. Splitting the Miller capacitors
+between the two cascode sources (attempt 9) cancels it to first order and is
+the change to pursue in outab, with its ratio set by the two cascodes' gm
+and its inner loops checked. The charge stays at 4.8 to 10.7 fC even with
+no overlap, because the fold and load nodes swing by the cascode VGS mismatch
+at every edge, and a Q overlap near 3 ns (attempt 5) takes it to 5.2 to 11.3
+fC.
+
+The figures come from the schematic, with estimated wire loads and without
+the well and MIM bottom-plate capacitances that the schematics still lack.
