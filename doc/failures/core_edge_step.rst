@@ -238,13 +238,13 @@ Sample  Offset (µV)  Reduct. (dB)  Step 80 (µV)  Step 16 (µV)  Slips
 
 No attempt meets the 1 fC or the 10 µV limit. The step of the cascode
 sources is the load mismatch over the cascode gm, so area alone would need
-about ten thousand times the first cut's load area. Splitting the Miller capacitors
-between the two cascode sources (attempt 9) cancels it to first order and is
-the change to pursue in outab, with its ratio set by the two cascodes' gm
-and its inner loops checked. The charge stays at 4.8 to 10.7 fC even with
-no overlap, because the fold and load nodes swing by the cascode VGS mismatch
-at every edge, and a Q overlap near 3 ns (attempt 5) takes it to 5.2 to 11.3
-fC.
+about ten thousand times the first cut's load area. Splitting the Miller
+capacitors between the two cascode sources (attempt 9) cancels it to first
+order and is the change to pursue in outab, with its ratio set by the two
+cascodes' gm and its inner loops checked. The charge stays at 4.8 to 10.7 fC
+even with no overlap, because the fold and load nodes swing by the cascode
+VGS mismatch at every edge, and a Q overlap near 3 ns (attempt 5) takes it to
+5.2 to 11.3 fC.
 
 The figures come from the schematic, with estimated wire loads and without
 the well and MIM bottom-plate capacitances that the schematics still lack.
