@@ -14,9 +14,10 @@ The differential output moves at an edge by the charge that reaches the
 Miller capacitors over Cm, plus any step of CSP minus CSN, which the output
 follows at once. With the RRL on, the first cut showed a random step of 0.38
 to 1.32 mV at every edge on the ten tt samples. The step sets the RRL-on
-ripple floor and most of the RRL-on offset (119.4 µV worst, sample 8). The
-ripple and offset rows need it below 10 µV, which is 1 fC of differential
-charge into the Miller capacitors.
+ripple floor, and it was also held to set most of the RRL-on offset (119.4
+µV worst, sample 8), which section 5 does not confirm. The ripple and offset
+rows need it below 10 µV, which is 1 fC of differential charge into the
+Miller capacitors.
 
 2 Bench
 -------
