@@ -234,6 +234,22 @@ whose RRL-off ripple fell to 76 µV at gain 80 with the new loads, under its
 RRL-on floor of 91 µV. Samples 1, 6, 7 and 8 slipped chopper periods in the
 attempt 7 run, which corrupts their figures by an unknown amount.
 
+The prototype of attempt 10 (split Miller capacitors on the fcsum of
+attempt 7, with the clkgen prototype, wired through vasel_core and vasel)
+was run on the same bench and samples. The following table gives it beside
+attempt 7.
+
+==========================  ===============  ===============
+Figure                      Attempt 7        Prototype 10
+==========================  ===============  ===============
+edge_step80_uv              190 to 730       32 to 183
+edge_step16_uv              171 to 606       33 to 117
+ripple_on80_uv              91 to 434        19 to 87
+offset_uv, worst (sample)   102.2 (1)        101.5 (1)
+reduction_db, worst         -4.8 (7)         15.3 (7)
+chopper_slips               0 to 3           0 to 2
+==========================  ===============  ===============
+
 The figures of each sample of the attempt 7 run are listed below.
 
 ======  ===========  ============  ============  ============  =====
