@@ -63,14 +63,10 @@ CONFIGS += gm12
 
 gds: $(GDS)
 
-$(GDS): layout/gm12.py $(VENV)/layout-installed
+$(GDS): layout/gm12.py | setup
 	$(VENV)/bin/python layout/gm12.py --gds $@
 
-$(VENV)/layout-installed: layout/requirements.txt | setup
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r layout/requirements.txt
-	touch $@
-
-layout-png: $(VENV)/layout-installed
+layout-png: | setup
 	$(VENV)/bin/python layout/gm12.py --gds $(GDS) --png doc/gm12_layout.png
 
 func sim signoff crossings pytest: $(GDS)

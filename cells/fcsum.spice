@@ -43,55 +43,64 @@ XRSB     RSB     AVSS    AVSS    sky130_fd_pr__res_high_po w=0.69 l=24.33
 * CH2N demodulator
 * -----------------------------------------------------------------------------
 
-* Small switches, because their edge charge sets the residual offset
-XSNA     CSP     Q1      FA      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
-XSNB     CSN     Q1      FB      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
-XSNC     CSN     Q2      FA      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
-XSND     CSP     Q2      FB      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
+* Small switches, because their edge charge sets the residual offset. L 1
+* doubles the on-resistance, which halves the current between the cascode
+* sources through the Q1/Q2 overlap.
+XSNA     CSP     Q1      FA      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
+XSNB     CSN     Q1      FB      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
+XSNC     CSN     Q2      FA      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
+XSND     CSP     Q2      FB      AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
 
 * -----------------------------------------------------------------------------
 * NMOS cascodes
 * -----------------------------------------------------------------------------
 
-* 4 uA, gm/ID 18 at L 2 (0.06 uA/um). The width keeps VDSAT low, because
-* at ff_hot the output NMOS gate falls to about 0.84 V while the fold nodes
-* rise with the PTAT bias.
-XMCNP    GNP     VCN     CSP     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=66    L=2    ad=19.14  as=19.14  pd=132.6   ps=132.6
-XMCNN    GNN     VCN     CSN     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=66    L=2    ad=19.14  as=19.14  pd=132.6   ps=132.6
+* 4 uA, gm/ID 18 at L 4 (0.03 uA/um), W.L 528 um2. Their VGS mismatch is
+* the voltage that every edge moves the fold nodes by and that the Q1/Q2
+* overlap shorts (0.5 mV sigma between the two). The width keeps VDSAT low,
+* because at ff_hot the output NMOS gate falls to about 0.84 V while the
+* fold nodes rise with the PTAT bias.
+XMCNP    GNP     VCN     CSP     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=132   L=4    ad=38.28  as=38.28  pd=264.6   ps=264.6
+XMCNN    GNN     VCN     CSN     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=132   L=4    ad=38.28  as=38.28  pd=264.6   ps=264.6
 
 * Gate: half-size replica over 268k. The fold nodes sit near 0.53 V at tt
 * and 0.68 V at ff_hot, which splits the ff_hot headroom between the sinks
 * and these cascodes.
-XMCNR    VCN     VCN     RCN     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=33    L=2    ad=9.57   as=9.57   pd=66.58   ps=66.58
+XMCNR    VCN     VCN     RCN     AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=66    L=4    ad=19.14  as=19.14  pd=132.6   ps=132.6
 XRCN     RCN     AVSS    AVSS    sky130_fd_pr__res_high_po w=0.35 l=268
 
 * -----------------------------------------------------------------------------
 * PMOS loads and CH2P
 * -----------------------------------------------------------------------------
 
-* 2 units per load, 4 uA, gm/ID 6 at L 8 (0.22 uA/um), W.L 144 um2.
-* The gate is the common-mode control from the CMFB amplifier.
-XMLA1    LA      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=9     L=8    ad=2.61   as=2.61   pd=18.58   ps=18.58
-XMLA2    LA      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=9     L=8    ad=2.61   as=2.61   pd=18.58   ps=18.58
-XMLB1    LB      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=9     L=8    ad=2.61   as=2.61   pd=18.58   ps=18.58
-XMLB2    LB      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=9     L=8    ad=2.61   as=2.61   pd=18.58   ps=18.58
+* 2 units per load, 4 uA, gm/ID 6 at L 16 (0.11 uA/um), W.L 576 um2.
+* CH2P hands each load to the other output branch at every edge, so their
+* current mismatch steps the NMOS cascode VGS, and with it the output, by
+* the mismatch over the cascode gm. The area holds that step to about 0.3 mV
+* sigma. The gate is the common-mode control from the CMFB amplifier.
+XMLA1    LA      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=18    L=16   ad=5.22   as=5.22   pd=36.58   ps=36.58
+XMLA2    LA      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=18    L=16   ad=5.22   as=5.22   pd=36.58   ps=36.58
+XMLB1    LB      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=18    L=16   ad=5.22   as=5.22   pd=36.58   ps=36.58
+XMLB2    LB      CMC     AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=18    L=16   ad=5.22   as=5.22   pd=36.58   ps=36.58
 
-XSPA     CPP     Q1B     LA      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
-XSPB     CPN     Q1B     LB      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
-XSPC     CPN     Q2B     LA      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
-XSPD     CPP     Q2B     LB      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
+XSPA     CPP     Q1B     LA      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
+XSPB     CPN     Q1B     LB      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
+XSPC     CPN     Q2B     LA      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
+XSPD     CPP     Q2B     LB      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=1    ad=0.58   as=0.58   pd=4.58    ps=4.58
 
 * -----------------------------------------------------------------------------
 * PMOS cascodes
 * -----------------------------------------------------------------------------
 
-* 4 uA, gm/ID 14 at L 1 (0.34 uA/um)
-XMCPP    GPP     VCP     CPP     AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=12    L=1    ad=3.48   as=3.48   pd=24.58   ps=24.58
-XMCPN    GPN     VCP     CPN     AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=12    L=1    ad=3.48   as=3.48   pd=24.58   ps=24.58
+* 4 uA, gm/ID about 14 at L 2 (0.17 uA/um), W.L 48 um2, four times the
+* area that the loop gain needs, because the Q1B/Q2B overlap shorts their
+* sources as well (2.4 mV sigma between the two)
+XMCPP    GPP     VCP     CPP     AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=24    L=2    ad=6.96   as=6.96   pd=48.58   ps=48.58
+XMCPN    GPN     VCP     CPN     AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=24    L=2    ad=6.96   as=6.96   pd=48.58   ps=48.58
 
 * Gate: half-size replica under 250k, about 0.5 V across the loads
 XRCP     AVDD    RCP     AVSS    sky130_fd_pr__res_high_po w=0.35 l=249.92
-XMCPR    VCP     VCP     RCP     AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=6     L=1    ad=1.74   as=1.74   pd=12.58   ps=12.58
+XMCPR    VCP     VCP     RCP     AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=12    L=2    ad=3.48   as=3.48   pd=24.58   ps=24.58
 
 * -----------------------------------------------------------------------------
 * Class-AB mesh

@@ -1,0 +1,284 @@
+Output step at every chopper edge
+=================================
+
+1 Design
+--------
+
+The summing stage demodulates at the sources of its NMOS cascodes (CSP, CSN),
+which are also the low-impedance ends of the 100 pF Miller capacitors, and at
+the sources of its PMOS cascodes (CPP, CPN). CH2N and CH2P make before they
+break, because a fold node left open for even a few nanoseconds slews at its
+4 µA over about 0.7 pF. clkgen gives the Q phases an overlap of 17.4 ns at tt.
+
+The differential output moves at an edge by the charge that reaches the
+Miller capacitors over Cm, plus any step of CSP minus CSN, which the output
+follows at once. With the RRL on, the first cut showed a random step of 0.38
+to 1.32 mV at every edge on the ten tt samples. The step sets the RRL-on
+ripple floor, and it was also held to set most of the RRL-on offset (119.4
+µV worst, sample 8), which section 5 does not confirm. The ripple and offset
+rows need it below 10 µV, which is 1 fC of differential charge into the
+Miller capacitors.
+
+2 Bench
+-------
+
+core_edge closes gm12, fcsum and outab at gain 80 with zero input, as
+core_tran does, and senses the current from each cascode source into its
+Miller capacitor with a zero-volt source. The clock phases are pulses through
+100 ohm that copy clkgen's edges at tt with its core loads, measured on the
+schematic of clkgen. The following table gives those times from each CHOP
+edge.
+
+=============================  ==========  ============
+Event                          Time (ns)   Edge (ns)
+=============================  ==========  ============
+Q1B falls, Q1 rises            0.6, 1.1    0.6, 0.8
+P2B rises, P2 falls            0.8, 1.9    1.3, 1.7
+Q2B rises, Q2 falls            18.0, 18.5  0.8, 0.7
+P1B falls, P1 rises            32.5, 33.7  1.0, 2.1
+=============================  ==========  ============
+
+Each probe first runs 67.5 µs to find the differential Gm4 current that
+nulls the chopped Miller current (the RRL's settled state), then runs 105 µs
+with it. The charge of an edge is the integral of I(CSP) minus I(CSN) within
+2 µs of the edge, less straight lines fitted from 2 to 6 µs on either side, so
+the chopped current's share is removed. The output step is the jump between
+straight lines fitted to the differential output in the same windows. The
+last rising and the last falling CHOP edge are printed separately. One sample
+takes about 40 s on one core.
+
+Without the Gm4 null the output ramps, and the ramp current through the 5 pF
+gate capacitors of outab moves the cascode currents and so the cascode
+sources. On sample 8 of the first cut that part stepped CSP minus CSN by -378
+µV at an edge, and 203 µV remained once the current was nulled.
+
+3 Mechanism
+-----------
+
+The nominal sample gives no charge and no step, so every figure below is a
+mismatch figure from the ten tt samples on the schematic, worst edge of each
+sample. The step has two causes, a charge into the Miller capacitors and a
+step of the cascode sources.
+
+3.1 Charge from the CH2 overlap
+...............................
+
+The probes of core_edge on the first-cut fcsum are listed below.
+
+=====================================  ==============  ==========
+Probe                                  Charge (fC)     Sample 8
+=====================================  ==============  ==========
+clkgen timing                          13.1 to 59.2    59.2
+dead time 5 ns                         12.5 to 57.0    57.0
+dead time 0                            12.5 to 57.2    57.2
+dummy and Q complements not leading    12.4 to 59.1    59.1
+dummies held on (P1B, P2B high)        13.2 to 59.3    59.3
+CH1 and CH1F held                      11.8 to 57.3    57.3
+CH2P held                              4.4 to 52.0     47.9
+Q overlap 5 ns, Q edges at 10 ns       8.7 to 29.5     29.5
+Q edges after P1/P2 make (45 ns)       14.0 to 60.8    60.8
+no Q overlap                           5.8 to 14.8     14.7
+ideal clocks                           4.8 to 11.2     10.0
+=====================================  ==============  ==========
+
+The dead time, the floating Gm1 gates, the dummy timing and the input
+choppers change the charge by under 4 fC on any sample. The overlap of the
+CH2 phases decides it. During the overlap the switches tie the two cascode
+sources, which differ by their VGS mismatch (CSP minus CSN 2.9 mV on sample
+8), and about 4 µA flows from one Miller node to the other until the overlap
+ends, as the figure below shows.
+
+.. figure:: ../core_edge_tt8.png
+
+   Differential Miller current, cascode source voltage and accumulated edge
+   charge at a rising CHOP edge of tt sample 8, first-cut fcsum, schematic.
+
+The part that the overlap adds is proportional to CSP minus CSN before the
+edge, at -12.5 fC/mV (-4.3 to -17 over the twenty edges), which is 17.4 ns
+through about 1.4 kΩ. CH2P shorts CPP and CPN in the same way, and that
+charge reaches the Miller nodes through the output branch. It dominates on
+samples 5, 7 and 8. With no overlap, 4.8 to 11.2 fC is left, because each
+fold node and each load node moves by the cascode VGS mismatch at every edge.
+
+3.2 Step of the cascode sources
+...............................
+
+CH2P hands each PMOS load to the other output branch at every edge. The
+branch current then changes by the load mismatch, and the NMOS cascode VGS
+and CSP minus CSN change by that current over the cascode gm (about 64 µS).
+The output follows CSP minus CSN with no charge on Cm, and the step
+alternates in sign from edge to edge, so it is a square wave that the RRL
+cannot null. The probes on fcsum attempt 3 (section 4) show it.
+
+=====================================  ================  ==============
+Probe                                  Charge (fC)       Step (µV)
+=====================================  ================  ==============
+clkgen timing                          7.9 to 23.0       381 to 1134
+no Q overlap                           4.8 to 10.7       326 to 1160
+ideal clocks                           4.1 to 9.9        309 to 1170
+CH1 and CH1F held                      6.3 to 21.1       351 to 1097
+CH2P held                              0.9 to 18.7       7 to 186
+=====================================  ================  ==============
+
+Only holding CH2P removes the step. The charge of 7.9 to 23.0 fC accounts for
+80 to 230 µV of it.
+
+The earlier trial of FA-FB and LA-LB shorts on a window around each edge
+made the step larger, which section 3.1 explains, because a fold-node short
+ties CSP and CSN through the CH2N switches for the whole window. Blanking at
+the fold nodes was therefore not tried again.
+
+4 Attempts
+----------
+
+The attempts on the charge are listed below with the worst edge over the ten
+tt samples, core_edge on the schematic. The Q overlap of 2.9 ns is a
+prototype of clkgen in which the Q delay resistors (XLQ1, XLQ2) are cut from
+lr=240 to lr=20, simulated at tt with the core loads (Q1 rising at 1.1 ns and
+Q2 falling at 4.0 ns after CHOP, and the same for Q1B and Q2B). The overlap
+is 2.9 ns at tt, 3.3 ns at ss_cold and 2.6 ns at ff_hot on the same load,
+so the plan's 10 ns minimum overlap would have to go.
+
+=====  ===================================================  =============  ===============  ===========
+No.    Change                                               Q overlap      Charge (fC)      Sample 8
+=====  ===================================================  =============  ===============  ===========
+0      first cut                                            17.4 ns        13.1 to 59.2     59.2
+1      NMOS cascodes W 44 L 4 (4 times the area)            17.4 ns        8.9 to 34.3      34.3
+2      as 1, PMOS cascodes W 24 L 2 (4 times the area)      17.4 ns        10.0 to 32.1     32.1
+3      as 2, CH2N and CH2P switches L 1                     17.4 ns        7.9 to 23.0      23.0
+4      first cut, clkgen prototype                          2.9 ns         7.4 to 23.0      23.0
+5      as 3, clkgen prototype                               2.9 ns         5.2 to 11.3      10.9
+6      as 3, no overlap                                     0              4.8 to 10.7      9.0
+=====  ===================================================  =============  ===============  ===========
+
+The attempts on the step of the cascode sources are listed below, on the same
+bench and samples. A change in the number of devices draws a new mismatch
+for every sample, so only attempts with the same devices compare sample by
+sample.
+
+=====  ===================================================  ===============  ===============
+No.    Change                                               Step (µV)        Charge (fC)
+=====  ===================================================  ===============  ===============
+3      as above                                             381 to 1134      7.9 to 23.0
+7      as 3, PMOS loads W 18 L 16 (4 times the area)        206 to 585       5.5 to 21.4
+8      as 3, four load units of W 18 L 16 (new draw)        166 to 753       6.2 to 22.4
+=====  ===================================================  ===============  ===============
+
+Attempt 7 halves the step on every sample, as the load mismatch predicts,
+and is in fcsum. It keeps every other core row met at the three corners:
+core_headroom at 0.063 V at tt (0.073 V before), 0.088 V at ss_cold and
+0.032 V at ff_hot, the inner Miller loop at 63.3 degrees or more
+(differential) and 54.6 degrees or more (common mode), the main loop at 89
+degrees, the CMFB loop at 104 degrees, and the open-loop gain at 103 dB or
+more. The fold nodes sit 10 mV lower, because the cascode gate references
+(XMCNR, XMCPR) still have the old lengths.
+
+A prototype of outab and fcsum that splits each Miller capacitor, the m3_1
+half (50 pF) to the NMOS cascode source as now and the m3_2 half to the PMOS
+cascode source (CPP, CPN, brought out of fcsum as ports), cancels most of the
+alternating step, because a change of the branch current moves the two
+cascode sources in opposite directions. The following table gives it on the
+fcsum of attempt 7, with the bench's null taken from all four Miller
+currents. The main loop keeps 90 degrees and the CMFB loop 84.9 degrees at
+tt. The inner loops were not checked, because core_inner breaks the loop at
+the NMOS cascode source alone, and no other corner was run.
+
+=====  ===================================================  =============  ===============
+No.    Change                                               Q overlap      Step (µV)
+=====  ===================================================  =============  ===============
+9      as 7, Miller capacitors split 50/50 (prototype)      17.4 ns        36 to 338
+10     as 9, clkgen prototype                               2.9 ns         17 to 204
+=====  ===================================================  =============  ===============
+
+The core_edge rows on the fcsum of attempt 7, from a whole run of the core
+configuration, are listed below. Every other core row stays met at the
+three corners.
+
+==========================  ===============  ==========================
+Row                         Figure           Worst (tt sample)
+==========================  ===============  ==========================
+core_edge_charge            0.000001 fC      met at every corner
+core_edge_charge_mismatch   5.5 to 21.4 fC   21.4 (8)
+core_edge_step_mismatch     206 to 585 µV    585 (4)
+core_edge_no_overlap        3.2 to 7.9 fC    7.9 (8)
+core_edge_ideal_clock       2.6 to 6.2 fC    6.2 (10)
+core_edge_load_held         2.2 to 17.5 fC   17.5 (7)
+core_edge_input_held        4.1 to 19.5 fC   19.5 (8)
+core_edge_load_held_step    12 to 173 µV     173 (7)
+==========================  ===============  ==========================
+
+5 Amplifier
+-----------
+
+The ripple bench was run on the ten tt samples with fcsum at attempt 3 and
+at attempt 7 (signoff sim of the ripple bench at tt, schematic, clkgen as it
+is). The following table compares the three runs. The ripple bench draws
+its own mismatch, so its samples are not those of core_edge.
+
+==========================  ===============  ===============  ===============
+Figure                      First cut        Attempt 3        Attempt 7
+==========================  ===============  ===============  ===============
+edge_step80_uv              380 to 1320      367 to 1305      190 to 730
+edge_step16_uv              not recorded     356 to 1160      171 to 606
+offset_uv, worst (sample)   119.4 (8)        102.1 (1)        102.2 (1)
+reduction_db, worst         5.1 (7)          4.6 (7)          -4.8 (7)
+chopper_slips               not recorded     0 to 1           0 to 3
+==========================  ===============  ===============  ===============
+
+The step follows core_edge's output step, not its charge. Attempt 3 cut the
+worst charge by 2.6 times and left the step where it was, and attempt 7
+halved it. The offset did not follow the step. Every sample's offset agrees
+within 0.1 µV between attempts 3 and 7, so the RRL-on offset of these samples
+is not made by the alternating step. The worst reduction is set by sample 7,
+whose RRL-off ripple fell to 76 µV at gain 80 with the new loads, under its
+RRL-on floor of 91 µV. Samples 1, 6, 7 and 8 slipped chopper periods in the
+attempt 7 run, which corrupts their figures by an unknown amount.
+
+The prototype of attempt 10 (split Miller capacitors on the fcsum of
+attempt 7, with the clkgen prototype, wired through vasel_core and vasel)
+was run on the same bench and samples. The following table gives it beside
+attempt 7.
+
+==========================  ===============  ===============
+Figure                      Attempt 7        Prototype 10
+==========================  ===============  ===============
+edge_step80_uv              190 to 730       32 to 183
+edge_step16_uv              171 to 606       33 to 117
+ripple_on80_uv              91 to 434        19 to 87
+offset_uv, worst (sample)   102.2 (1)        101.5 (1)
+reduction_db, worst         -4.8 (7)         15.3 (7)
+chopper_slips               0 to 3           0 to 2
+==========================  ===============  ===============
+
+The figures of each sample of the attempt 7 run are listed below.
+
+======  ===========  ============  ============  ============  =====
+Sample  Offset (µV)  Reduct. (dB)  Step 80 (µV)  Step 16 (µV)  Slips
+======  ===========  ============  ============  ============  =====
+1       102.2        34.6          355           246           2
+2       25.0         30.9          190           185           0
+3       21.1         33.8          220           202           0
+4       64.2         27.9          730           606           0
+5       32.2         34.0          376           283           0
+6       44.0         19.3          439           171           3
+7       12.3         -4.8          422           275           2
+8       74.8         42.2          227           281           1
+9       78.8         31.2          484           343           0
+10      53.5         35.6          368           405           0
+======  ===========  ============  ============  ============  =====
+
+6 Open
+------
+
+No attempt meets the 1 fC or the 10 µV limit. The step of the cascode
+sources is the load mismatch over the cascode gm, so area alone would need
+about ten thousand times the first cut's load area. Splitting the Miller
+capacitors between the two cascode sources (attempt 9) cancels it to first
+order and is the change to pursue in outab, with its ratio set by the two
+cascodes' gm and its inner loops checked. The charge stays at 4.8 to 10.7 fC
+even with no overlap, because the fold and load nodes swing by the cascode
+VGS mismatch at every edge, and a Q overlap near 3 ns (attempt 5) takes it to
+5.2 to 11.3 fC.
+
+The figures come from the schematic, with estimated wire loads and without
+the well and MIM bottom-plate capacitances that the schematics still lack.
