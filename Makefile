@@ -95,14 +95,15 @@ signoff: setup gmid
 # configuration after another, each log kept in build/crossings.
 
 CROSSINGS := ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
+JOBS      ?= $(shell nproc)
 
 crossings: setup gmid
 	@mkdir -p build/crossings
 	@set -u; status=0; \
-	for job in "core core_op" "support support_bias support_fbnet support_clkgen" "rrl rrl_gain"; do \
+	for job in "core core_op" "support support_bias support_fbnet support_clkgen support_clkgen_timing" "rrl rrl_gain"; do \
 	  set -- $$job; config=$$1; shift; \
 	  echo "=== crossings of $$config: $$*"; \
-	  signoff sim crossings/$$config.toml $$* --corner $(CROSSINGS) --samples 0 \
+	  signoff sim crossings/$$config.toml $$* --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	    --out build/crossings/$$config > build/crossings/$$config.log 2>&1 || status=1; \
 	  grep -E '^(row|Not a)' build/crossings/$$config.log || true; \
 	done; exit $$status

@@ -14,9 +14,9 @@ and 85 C with resistors and capacitors high.
 2. Results
 ==========
 
-The table below gives what has been run, on the schematic, with
-``signoff sim crossings/support.toml support_bias support_fbnet`` at the five
-crossings.
+The table below gives the last run of ``make crossings JOBS=3`` at the five
+crossings, nominal sample, with gm12 from its extraction and the other
+blocks from their schematics. Every row was met.
 
 .. list-table::
    :header-rows: 1
@@ -25,6 +25,10 @@ crossings.
      - Rows
      - Worst figure
      - Status
+   * - core_op
+     - core_headroom, core_budget
+     - headroom 0.026 V at ss 3.0 V 85 C, current 91.4 uA at ss 3.0 V 85 C
+     - met
    * - support_bias
      - bias_current (25 uA at typical)
      - 23.8 uA at ss 3.0 V 85 C
@@ -33,6 +37,20 @@ crossings.
      - fbnet_g80, fbnet_g16, fbnet_trim_step, fbnet_switches, tap common modes
      - switches 97.0 ohm at ss 3.0 V 85 C (limit 100 ohm)
      - met
+   * - support_clkgen and support_clkgen_timing
+     - divider, duty, dead time, overlap, phase, static controls, complement
+       skew, P1/P2 high times, current
+     - overlap 12.7 ns and dead time 23.5 ns at ss 3.0 V -20 C with
+       resistors and capacitors low, high-time difference 0.06 ns
+     - met
+   * - rrl_gain
+     - rrl_crossover, rrl_current
+     - crossover 2.35 kHz at ff 3.6 V 85 C with resistors and capacitors
+       high
+     - met
 
-The benches core_op, support_clkgen and rrl_gain have not been run at the
-crossings yet, so the crossings stand open in ``signoff/pending``.
+The core_op bench feeds the core from ideal 2 uA sources, so it does not
+show how the fold nodes follow the PTAT bias current. The cascode headroom
+of the whole amplifier is held by row fold_cascode_margin of the func bench
+at the three corners of the specification, which is not run at the
+crossings.

@@ -81,17 +81,23 @@ The findings are listed in the order in which they were raised.
      - A range change at full scale slews the outputs by about 0.8 V per side
        and leaves a false correction on Cint.
      - medium
-     - A range hold in clkgen steers CB1's current away from Cint for two
-       chopper periods after every RANGE edge.
-     - *not built*: the func bench prints ``ripple_after_range_uv`` 0.5 ms
-       after the change, without the hold
+     - HOLD from clkgen opens the path from CB1 to CH3 and shorts the CB1
+       drains for 0.37 ms after every RANGE edge, a count of chopper periods
+       set by a capacitor ratio.
+     - rows ``clk_range_hold`` of ``signoff/support.toml`` and
+       ``ripple_after_range`` (func bench, every corner; missed, 45 uV at
+       ss_cold), ``doc/failures/rrl_range_hold.rst``
    * - R8
      - A stopped clock lets Cint ramp with no DC feedback and rails the
        output within about 0.3 ms.
      - medium
-     - A clock watchdog in clkgen forces the RRL off after about two periods
-       without a CHOP edge.
-     - *not built*: no watchdog and no stopped-clock bench case yet
+     - A clock watchdog in clkgen drops RUN 1.6 to 2.3 periods after the
+       last CHOP edge and holds it low at power-up until CLK runs. RUN gates
+       the RRL enable, which clears Cint while it is low.
+     - rows ``clk_watch`` and ``clk_watch_stop`` of ``signoff/support.toml``,
+       the clockstop bench and its rows ``clockstop_output``,
+       ``clockstop_watchdog``, ``clockstop_restart`` and
+       ``chopper_clockstop``
    * - R9
      - A second supply and 1.8 V logic contradicted the one 3.0 to 3.6 V
        supply and the g5v0d10v5-only rule.
@@ -138,24 +144,28 @@ marked *not built* has no fix in the circuit yet and stands in
      - Fix
      - Covered by
    * - R10
-     - A step at every chopper edge sets the RRL-on floor and most of the
-       offset. The ripple bench now folds the RRL-on output over the chopper
-       period and prints the step at each edge. The ten samples at tt give
-       steps of 0.38 to 1.32 mV and offsets of 6.6 to 134 uV.
+     - A step at every chopper edge sets the RRL-on floor. The core_edge
+       bench traces it to two causes in fcsum, not to the Gm1 gates or the
+       dummies: the Q1/Q2 overlap ties CSP to CSN across the cascode VGS
+       mismatch, and CH2P hands each PMOS load to the other branch, which
+       steps the cascode sources by the load mismatch over the cascode gm.
      - high
-     - *not built*: the blanking window B with the FA-FB and LA-LB shorts,
-       dummies clocked with their main switches, and the well and MIM
-       bottom-plate capacitances in the schematics.
-     - figures ``edge_step80_uv`` and ``edge_step16_uv`` of the ripple bench,
-       rows ``offset_rrl_on`` and ``ripple_reduction``, the folded plot
-       ``doc/ripple_fold_tt.png``
+     - *partly built*: cascodes, loads and CH2 switches at four times the
+       area or length, which halves the step (190 to 730 uV on ten tt
+       samples). The remaining step and the offset with the RRL on stay
+       open after three recorded attempts. Blanking by fold-node shorts is
+       not built, because it ties CSP and CSN for the whole window.
+     - the core_edge rows of ``signoff/core.toml``, rows ``offset_rrl_on``
+       and ``ripple_reduction``, ``doc/failures/core_edge_step.rst``
    * - R11
      - Blanking by a long CH2N/CH2P overlap adds an offset after the
        demodulator.
      - high
-     - The CH2 overlap stays at 18 ns, so no blanking is done by it.
+     - The CH2 overlap stays at 14 to 22 ns, and the core_edge bench shows
+       that even this overlap moves 5 to 21 fC per edge on the ten samples.
        *not built*: the fold-node and load shorts.
-     - clock rows ``clk_overlap_fall`` and ``clk_overlap_rise`` (10 to 30 ns)
+     - clock rows ``clk_overlap_fall`` and ``clk_overlap_rise`` (10 to 30
+       ns), row ``core_edge_no_overlap``
    * - R12
      - The string's common-mode drop times the tap-ratio mismatch gave
        22 uV sigma of offset at gain 16.
@@ -167,15 +177,23 @@ marked *not built* has no fix in the circuit yet and stands in
    * - R13
      - The divide-by-two slips chopper periods at the default reltol.
      - high
-     - *not built*: slow state nodes. The benches still count the slipped
-       periods in rows of their own, and func runs at reltol 1e-4.
-     - rows ``chopper_*`` of ``signoff/vasel.toml``
+     - The latch nodes carry 1 pF each, driven by long devices and held by
+       keepers that switch only while their driver is off, and CHOP is
+       retimed to the rising CLK edge. No slip at a 200 ns maximum step and
+       the default reltol at tt, ss_cold and ff_hot in the clkgen bench. The
+       held-clock benches set the divider with node sets.
+     - rows ``clk_divider`` and ``clk_duty`` at 200 ns, rows ``chopper_*``
+       of ``signoff/vasel.toml``, ``doc/failures/support_clkgen_divider.rst``
    * - R14
      - A chopper clock straight from the bench would break the I_e budget.
      - high
-     - CLK stays at 2 fch with the divider. *not built*: the row on the P1 and
-       P2 high-time difference at 40% and 60% CLK duty.
-     - row ``clk_duty`` (49.9 to 50.1%) at 50% CLK duty only
+     - CLK stays at 2 fch with the divider. Each complement phase now comes
+       through two stages from the same node, within 0.06 ns of its phase,
+       and the P1 and P2 high times differ by at most 0.045 ns with CLK at
+       40% and 60% duty. rrl_ie is clocked by clkgen.
+     - rows ``clk_high_time``, ``clk_skew_p`` and ``clk_skew_q`` of
+       ``signoff/support.toml``, row ``rrl_error_current`` (ten samples at
+       tt)
    * - R15
      - The NMOS fold cascodes run out of headroom at ff_hot. The fold nodes
        follow the PTAT bias current to 0.69 V while the output NMOS gate
@@ -190,18 +208,21 @@ marked *not built* has no fix in the circuit yet and stands in
    * - R16
      - A two-period range hold is too short.
      - medium
-     - *not built*: the range hold of at least 0.3 ms.
-     - the func bench prints ``ripple_after_range_uv`` without a hold
+     - The hold lasts 0.37 ms at every corner (at least 0.3 ms), and ends
+       0.13 ms before the func bench reads the ripple.
+     - row ``ripple_after_range`` (missed: 13.9, 45.2 and 3.4 uV at tt,
+       ss_cold and ff_hot against 11 uV), ``doc/failures/rrl_range_hold.rst``
    * - R17
      - Some benches break the verification rules.
      - medium
-     - The startup bench now runs with CLK running and the RRL enabled from
-       power-up, and prints the settling of the bias, the output common mode
-       and both Gm3 common modes. *not built*: the holding source in
-       ``benches/held_clock.spice`` and ``benches/noise.cir`` is still there,
-       and rrl_ie is still clocked by ideal pulses.
+     - The startup bench runs with CLK running and the RRL enabled from
+       power-up. The held-clock benches set the divider with node sets in
+       place of the holding source, and rrl_ie is clocked by clkgen, dummy
+       phases included. The gm12 wells come from its extraction, and the
+       other source-tied wells and the MIM bottom plates are estimated in
+       the schematics. The crossings are recorded in ``doc/crossings.rst``.
      - rows ``startup``, ``startup_output_cm``, ``startup_gm3_output_cm`` and
-       ``startup_gm3_input_cm``, ``tests/test_post.py``
+       ``startup_gm3_input_cm``, ``rrl_error_current``, loop, cmfb and noise
    * - R18
      - The ripple row needs uV accuracy that was never shown, and CI ran more
        ngspice processes than cores.
