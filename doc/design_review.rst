@@ -190,10 +190,11 @@ marked *not built* has no fix in the circuit yet and stands in
      - CLK stays at 2 fch with the divider. Each complement phase now comes
        through two stages from the same node, within 0.06 ns of its phase,
        and the P1 and P2 high times differ by at most 0.045 ns with CLK at
-       40% and 60% duty. rrl_ie is clocked by clkgen.
+       40% and 60% duty. *not built*: rrl_ie clocked by clkgen, which stops
+       with a time step too small at reltol 1e-6.
      - rows ``clk_high_time``, ``clk_skew_p`` and ``clk_skew_q`` of
-       ``signoff/support.toml``, row ``rrl_error_current`` (ten samples at
-       tt)
+       ``signoff/support.toml``, row ``rrl_error_current`` (ideal clocks,
+       missed: 7.2 pA on tt sample 8)
    * - R15
      - The NMOS fold cascodes run out of headroom at ff_hot. The fold nodes
        follow the PTAT bias current to 0.69 V while the output NMOS gate
@@ -217,8 +218,8 @@ marked *not built* has no fix in the circuit yet and stands in
      - medium
      - The startup bench runs with CLK running and the RRL enabled from
        power-up. The held-clock benches set the divider with node sets in
-       place of the holding source, and rrl_ie is clocked by clkgen, dummy
-       phases included. The gm12 wells come from its extraction, and the
+       place of the holding source. *not built*: rrl_ie clocked by clkgen.
+       The gm12 wells come from its extraction, and the
        other source-tied wells and the MIM bottom plates are estimated in
        the schematics. The crossings are recorded in ``doc/crossings.rst``.
      - rows ``startup``, ``startup_output_cm``, ``startup_gm3_output_cm`` and

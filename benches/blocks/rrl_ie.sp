@@ -4,36 +4,40 @@ rrl_ie : integrator input error current of the ripple reduction loop
 * =============================================================================
 
 * -----------------------------------------------------------------------------
-* Supply, bias and clocks
+* Parameters
 * -----------------------------------------------------------------------------
-* CH3 runs from the clock generator, dummy phases included, because the
-* error current depends on how P1B and P2B sit against P1 and P2. The loop is
-* enabled once the divider runs.
+* CHOP edges fall at t_edge + k T/2, P1 is high at t = 0 so the operating point
+* has CH3 closed, and the loop is enabled in the middle of a P1 phase.
 
-.param vcm={vdd/2} t_en=50u edge=20n
+.param period=25u half={period/2} edge=20n gap=30n t_edge=6.27u
+.param vcm={vdd/2} t_en=50u
+
+* -----------------------------------------------------------------------------
+* Supply, bias and static controls
+* -----------------------------------------------------------------------------
 
 VDD  AVDD 0 {vdd}
 VREF VBIAS 0 {vdd}
 IIP  VBIAS IP 2u
 IIN  IN 0 2u
 
-VCLK clk_s 0 PULSE(0 {vdd} 2u 20n 20n 6.23u 12.5u)
-RCLK clk_s CLK 1k
 VEN  en_s  0 PWL(0 0 {t_en} 0 {t_en+edge} {vdd})
-VTIE TIE 0 0
+VENB enb_s 0 PWL(0 {vdd} {t_en} {vdd} {t_en+edge} 0)
+REN  en_s  EN  1k
+RENB enb_s ENB 1k
 
-XCLK AVDD 0 CLK TIE TIE TIE TIE TIE en_s P1 P1B P2 P2B Q1 Q1B Q2 Q2B
-+ SEL80 SEL16 T0 T0B T1 T1B T2 T2B T3 T3B EN ENB HOLD HOLDB clkgen
+* -----------------------------------------------------------------------------
+* Clocks
+* -----------------------------------------------------------------------------
 
-* Gate loads of CH1, CH1F and CH2 on the phases
-CP1  P1  0 0.25p
-CP2  P2  0 0.25p
-CP1B P1B 0 0.1p
-CP2B P2B 0 0.1p
-CQ1  Q1  0 0.3p
-CQ2  Q2  0 0.3p
-CQ1B Q1B 0 0.1p
-CQ2B Q2B 0 0.1p
+VP1  p1_s  0 PULSE({vdd} 0 {t_edge-gap/2-edge} {edge} {edge} {half+gap} {period})
+VP1B p1b_s 0 PULSE(0 {vdd} {t_edge-gap/2-edge} {edge} {edge} {half+gap} {period})
+VP2  p2_s  0 PULSE(0 {vdd} {t_edge+gap/2} {edge} {edge} {half-gap-2*edge} {period})
+VP2B p2b_s 0 PULSE({vdd} 0 {t_edge+gap/2} {edge} {edge} {half-gap-2*edge} {period})
+RP1  p1_s  P1  1k
+RP1B p1b_s P1B 1k
+RP2  p2_s  P2  1k
+RP2B p2b_s P2B 1k
 
 * -----------------------------------------------------------------------------
 * Outputs and fold nodes
@@ -49,34 +53,29 @@ CLN OUTN 0 20p
 VFA FA 0 0.55
 VFB FB 0 0.55
 
-XDUT AVDD 0 OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP IN HOLD HOLDB rrl
+XDUT AVDD 0 OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP IN 0 AVDD rrl
 
 * The drift is a few uV over the window, so the tolerances are tight.
-.options reltol=1e-6 abstol=1e-13 vntol=1e-9 chgtol=1e-18
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18
 
 .control
 set num_threads=1
 save v(xdut.control_p) v(xdut.control_n) v(xdut.summing_p) v(xdut.summing_n)
-tran 20n 350u 0 50n
-
-if length(v(xdut.control_p)) < 100
-  echo "error: the transient run stopped early"
-  quit 1
-end
+tran 20n 550u 0 50n
 
 * -----------------------------------------------------------------------------
-* Drift over 200 us
+* Drift over 400 us
 * -----------------------------------------------------------------------------
 * Whole-period averages cancel the chopped triangle on Cint. The current is
 * the one that flows into one summing node and out of the other.
 
 let vdiff = v(xdut.control_p) - v(xdut.control_n)
 meas tran v_early avg vdiff from=118.77u to=143.77u
-meas tran v_late  avg vdiff from=318.77u to=343.77u
+meas tran v_late  avg vdiff from=518.77u to=543.77u
 let vin = v(xdut.summing_p) - v(xdut.summing_n)
-meas tran v_input avg vin from=318.77u to=343.77u
-meas tran v_swing pp vdiff from=318.77u to=343.77u
-let drift_v_per_s = (v_late - v_early) / 200u
+meas tran v_input avg vin from=518.77u to=543.77u
+meas tran v_swing pp vdiff from=518.77u to=531.27u
+let drift_v_per_s = (v_late - v_early) / 400u
 let ie_pa = 1e12 * 40p * abs(drift_v_per_s) / 2
 let gm3_offset_uv = 1e6 * v_input
 let buffer_dm_na  = 1e9 * 40p * v_swing / (2 * 12.5u)

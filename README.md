@@ -22,6 +22,8 @@ Two matched PMOS transconductors convert the bridge voltage (Gm1) and a tapped f
 
 Each leaf block is one hand-written SPICE subcircuit in `cells/`, sized from gm/ID tables that `vasel/gmid.py` builds from ngspice sweeps of the kit's devices. The top cell `cells/vasel.spice` only wires the leaves.
 
+The input stage gm12 (both pairs, their dummies, CH1 and CH1F) is drawn by `layout/gm12.py` as common-centroid rows in source-tied n-wells, shown in `doc/gm12_layout.png`. Every bench simulates its capacitance-only extraction in place of its schematic, and its tail mirror stays a schematic cell (`cells/gm12_tail.spice`). The other blocks are simulated from their schematics, which carry estimated wire loads, wells and MIM bottom plates.
+
 ## 2 Pins
 
 The digital inputs are AVDD-level CMOS and may change at any time.
@@ -38,32 +40,41 @@ The digital inputs are AVDD-level CMOS and may change at any time.
 
 ## 3 Results
 
-The figures below come from one `signoff run signoff/vasel.toml` of commit 00eb496's design on this 8-core machine (31 minutes, 224 CPU-minutes), on the schematic with estimated junction areas and wire loads. Nothing here is drawn or extracted yet, and nothing comes from a model. A row marked *open* stands in `signoff/pending` with its reason.
+The figures below come from one `signoff run signoff/vasel.toml` of commit 6a519bd's design on this 8-core machine (44 minutes of wall time). gm12 is simulated from its capacitance-only extraction in every bench, and every other block from its schematic with estimated junction areas, wire loads, wells and MIM bottom plates. Mismatch rows hold ten fixed-seed samples.
 
 The specification's rows gave the following.
 
 | Row | Limit | Least | Worst | Where | Status |
 |---|---|---|---|---|---|
-| func_tt, func_corners: settled full-scale error, both ranges, RRL on, code 8 (%) | 1.5 max | 0.135 | 0.524 | ff_hot | met |
-| noise_g80: white noise at gain 80, 20 kHz, .noise estimate (nV/rtHz) | 30 max | 18.17 | 18.77 | ff_hot | met, stretch (20) met |
-| offset_rrl_on: input-referred offset, RRL on, ten samples (uV) | 50 max | 10.2 | 119.4 | tt sample 8 | open |
-| ripple_reduction: RRL off over RRL on at 40 kHz, ten samples at each corner (dB) | 30 min | | -25.8 | ff_hot sample 7 | open (5.1 dB worst at tt) |
-| gain_err_g80: after trim, nominal sample (%) | 0.5 max | 0.109 | 0.654 | ff_hot | open |
-| gain_err_g16: after trim, nominal sample (%) | 0.5 max | 0.017 | 0.088 | ff_hot | met |
-| gain_err_g80_mc, gain_err_g16_mc: after trim, ten samples at tt (%) | 0.5 max | | 0.152, 0.372 | samples 2 and 5 | met |
-| pm_g16: main loop at gain 16, 20 pF per output (deg) | 50 min | | 88.3 | ff_hot | met |
-| pm_cmfb: output common-mode loop (deg) | 50 min | | 107.2 | ss_cold | met |
-| pm_rrl: ripple reduction loop, worse range (deg) | 60 min | | 85.5 | tt | met, its slip row open |
-| startup: bias within 5% after AVDD ramps of 1 us and 1 ms (us) | 50 max | 1.47 | 2.24 | ss_cold | met |
-| idd: supply current, whole chopper periods (uA) | 300 max | | 164.5 | tt | met |
+| func_tt, func_corners: settled full-scale error, both ranges, RRL on, code 8 (%) | 1.5 max | 0.140 | 0.635 | ss_cold | met |
+| noise_g80: white noise at gain 80, 20 kHz, .noise estimate (nV/rtHz) | 30 max | 17.86 | 18.59 | ff_hot | met, stretch (20) met |
+| offset_rrl_on: input-referred offset, RRL on, ten samples at tt (uV) | 50 max | 3.6 | 90.5 | tt sample 9 | open |
+| ripple_reduction: RRL off over RRL on at 40 kHz, ten samples at each corner (dB) | 30 min | | 1.8 | ss_cold sample 8 | open (7.8 dB at tt, 14.8 dB at ff_hot, 20 of 30 runs met) |
+| gain_err_g80: after trim, nominal sample (%) | 0.5 max | 0.113 | 0.256 | ff_hot | met |
+| gain_err_g16: after trim, nominal sample (%) | 0.5 max | 0.002 | 0.126 | ss_cold | met |
+| gain_err_g80_mc, gain_err_g16_mc: after trim, ten samples at tt (%) | 0.5 max | | 0.155, 0.142 | samples 10 and 8 | met |
+| pm_g16: main loop at gain 16, 20 pF per output (deg) | 50 min | | 88.4 | ff_hot | met |
+| pm_cmfb: output common-mode loop (deg) | 50 min | | 106.0 | ss_cold | met |
+| pm_rrl: ripple reduction loop, worse range (deg) | 60 min | | 84.2 | ss_cold | met |
+| startup: bias within 5% after AVDD ramps of 1 us and 1 ms (us) | 50 max | 1.40 | 2.14 | ss_cold | met |
+| idd: supply current, whole chopper periods (uA) | 300 max | | 165.1 | tt | met |
+| model_ripple | 3 dB | | | | open, the model is not built |
 
-The startup bench runs with CLK running and the RRL enabled from power-up. Its own rows give 35.3 us for the output common mode and 67.5 us for the Gm3 output common mode (both met), and 124.3 us for the Gm3 input common mode at ss_cold against 100 us (open).
+The divider slipped no chopper period in any run of any bench (rows `chopper_*`), at the default reltol. The project's own rows in the same run gave the following.
 
-The noise figure is a .noise estimate with the choppers held in phase 1 and the RRL off, and the channel term of every held switch in deep triode is replaced by 4kT times its conductance. The offset and ripple rows miss because of a step that the ripple bench measures at every chopper edge of the RRL-on output, 0.38 to 1.32 mV on the ten samples at tt. The RRL cannot null a step, and the sample with the smallest RRL-off ripple reduces it by only 5.1 dB at tt. The divide-by-two slips chopper periods at the default reltol in several runs (most at ff_hot), and each bench that runs the choppers counts them in a row of its own.
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| fold_cascode_margin: fold-cascode VDS - VDSAT at full scale (V) | 0.03 min | 0.043 | ff_hot | met |
+| ripple_after_range: ripple 0.5 ms after a range change (uV) | 11 max | 46.8 | ss_cold | open (14.6 at tt, 3.5 at ff_hot) |
+| startup_output_cm, startup_gm3_output_cm (us) | 50, 100 max | 35.9, 68.1 | ss_cold | met |
+| startup_gm3_input_cm (us) | 100 max | 125.6 | ss_cold | open |
+| clockstop_output: output while CLK stops for 1 ms (V) | 1.94 max | 4.1e-6 | tt | met |
+| clockstop_watchdog: last CHOP edge to the RRL off (us) | 75 max | 47.9 | ss_cold | met |
+| clockstop_restart: Cint voltage before CLK runs again (mV) | 5 max | 1.1e-10 | ss_cold | met |
 
-The feedback string's units are now 16 um wide, which gives a tap offset of 10.9 uV sigma at gain 16 over the ten samples (22.4 uV with the former 8 um units), from `signoff sim signoff/support.toml support_fbnet --corner tt`.
+The edge steps of the RRL-on output, folded over the chopper period, are now 169 to 1224 uV on the ten samples at tt, against 380 to 1320 uV before the fcsum devices were enlarged, and they still set the RRL-on floor. `doc/ripple_fold_tt.png` shows the folded output of two samples before, and `doc/ripple_fold_tt_after.png` the smallest- and the largest-offset samples of this run. The block bench core_edge traces the step to the CH2 overlap and the load mismatch that CH2P hands between the branches (`doc/failures/core_edge_step.rst`).
 
-The output of the func bench at tt is shown in `doc/func_tt.png`.
+The block configurations `signoff/support.toml` and `signoff/gm12.toml` end in SIGNOFF PASS with their faults caught. The crossings of every block's shortest bench are met (`doc/crossings.rst`). The output of the func bench at tt is shown in `doc/func_tt.png`, and the drawn gm12 in `doc/gm12_layout.png`.
 
 ## 4 Getting started
 
@@ -88,6 +99,7 @@ The configurations are the following.
 | `signoff/core.toml` | models | block rows of gm12, fcsum and outab (operating point, loop, inner loop, CMFB, transient) |
 | `signoff/support.toml` | models | block rows of bias, fbnet and clkgen |
 | `signoff/rrl.toml` | models | block rows of the ripple reduction loop |
+| `signoff/gm12.toml` | analog | the drawn gm12: DRC, LVS, extraction, its transconductance ratio and edge charge, and a layout fault |
 
 ## 6 Layout of the repository
 
@@ -96,6 +108,7 @@ The tree is laid out as follows.
 | Path | Contents |
 |---|---|
 | `cells/` | one subcircuit a block, and the top cell |
+| `layout/` | the gdstk script that draws gm12 |
 | `benches/` | the specification's benches, the fixture around the amplifier, and block benches in `benches/blocks/` |
 | `vasel/` | gm/ID tables, measurements, the noise estimate and the trim procedure |
 | `tests/` | pytest cases, and planted faults in `tests/faults/` |
