@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt fcsum AVDD AVSS FA FB Q1 Q1B Q2 Q2B IP_FCS IN_FCS CMC CSP CSN GPP GNP
-+ GPN GNN
++ GPN GNN CPP CPN
 
 * -----------------------------------------------------------------------------
 * Bias inputs and copies
@@ -94,7 +94,8 @@ XSPD     CPP     Q2B     LB      AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=2     L=1
 
 * 4 uA, gm/ID about 14 at L 2 (0.17 uA/um), W.L 48 um2, four times the
 * area that the loop gain needs, because the Q1B/Q2B overlap shorts their
-* sources as well (2.4 mV sigma between the two)
+* sources as well (2.4 mV sigma between the two). Their sources carry the
+* PMOS share of the Miller capacitors.
 XMCPP    GPP     VCP     CPP     AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=24    L=2    ad=6.96   as=6.96   pd=48.58   ps=48.58
 XMCPN    GPN     VCP     CPN     AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=24    L=2    ad=6.96   as=6.96   pd=48.58   ps=48.58
 
@@ -130,5 +131,7 @@ CWGPN    GPN     AVSS    20f
 CWGNN    GNN     AVSS    20f
 CWCSP    CSP     AVSS    30f
 CWCSN    CSN     AVSS    30f
+CWCPP    CPP     AVSS    30f
+CWCPN    CPN     AVSS    30f
 
 .ends fcsum

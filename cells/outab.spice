@@ -3,6 +3,7 @@
 * =============================================================================
 
 .subckt outab AVDD AVSS OUTP OUTN GPP GNP GPN GNN CSP CSN CMC IP_OUT IN_OUT
++ CPP CPN
 
 * -----------------------------------------------------------------------------
 * Output devices
@@ -18,11 +19,17 @@ XMONN    OUTN    GNN     AVSS    AVSS   sky130_fd_pr__nfet_g5v0d10v5 W=16    L=1
 * Compensation
 * -----------------------------------------------------------------------------
 
-* Cascoded Miller, 100 pF per side as stacked m3_1 and m3_2 plates
-XCMP1    OUTP    CSP     sky130_fd_pr__cap_mim_m3_1 w=158 l=158
-XCMP2    OUTP    CSP     sky130_fd_pr__cap_mim_m3_2 w=158 l=158
-XCMN1    OUTN    CSN     sky130_fd_pr__cap_mim_m3_1 w=158 l=158
-XCMN2    OUTN    CSN     sky130_fd_pr__cap_mim_m3_2 w=158 l=158
+* Cascoded Miller, 100 pF per side, split between the NMOS cascode source
+* (62.5 pF, m3_1) and the PMOS cascode source (37.5 pF, m3_2). CH2P steps
+* the branch current by the load mismatch at every edge, which moves the two
+* cascode sources in opposite directions by the step over their gm + gmbs
+* (111 and 67 uS at tt). The split in that ratio leaves the output still.
+* The two are stacked, so the metal4 between them is the output, the m3_1
+* bottom plate is CSP and the m3_2 top plate is CPP.
+XCMP1    OUTP    CSP     sky130_fd_pr__cap_mim_m3_1 w=176.6 l=176.6
+XCMP2    CPP     OUTP    sky130_fd_pr__cap_mim_m3_2 w=136.8 l=136.8
+XCMN1    OUTN    CSN     sky130_fd_pr__cap_mim_m3_1 w=176.6 l=176.6
+XCMN2    CPN     OUTN    sky130_fd_pr__cap_mim_m3_2 w=136.8 l=136.8
 
 * 5 pF straight to the gates. Without it the cascode and the output device
 * form an almost undamped inner loop above 1 MHz.
@@ -66,9 +73,10 @@ XMDB     DB      DB      AVDD    AVDD   sky130_fd_pr__pfet_g5v0d10v5 W=9     L=8
 * -----------------------------------------------------------------------------
 
 * Metal3 plates over field at 12.4 aF/um2 and 41 aF/um of edge. The m3_2
-* halves sit above the m3_1 halves and add nothing to the substrate.
-CBCSP    CSP     AVSS    335f
-CBCSN    CSN     AVSS    335f
+* bottom plates are the output's metal4 over the m3_1 plates and add nothing
+* to the substrate.
+CBCSP    CSP     AVSS    416f
+CBCSN    CSN     AVSS    416f
 CBGNP    GNP     AVSS    39f
 CBGPP    GPP     AVSS    39f
 CBGNN    GNN     AVSS    39f

@@ -34,14 +34,17 @@ def time_grid():
     return np.unique(np.concatenate((coarse, fine)))
 
 
-def write_run(folder, name, charges, steps=(0.0, 0.0), columns=None):
+def write_run(folder, name, charges, steps=(0.0, 0.0), columns=None, nmos_share=0.625):
     t = time_grid()
     current = miller_current(t, charges)
     phase = ((t - FIRST) / PERIOD) % 1.0
     output = 1e-3 * (1 - 4 * np.abs(phase - 0.5))
     for index, start in enumerate(np.arange(FIRST, STOP, PERIOD / 2)):
         output[t >= start] += steps[index % 2]
-    vectors = {"time": t, "i(vmp)": current / 2, "i(vmn)": -current / 2,
+    plus, minus = current / 2, -current / 2
+    vectors = {"time": t,
+               "i(vmp)": nmos_share * plus, "i(vmn)": nmos_share * minus,
+               "i(vpp)": (1 - nmos_share) * plus, "i(vpn)": (1 - nmos_share) * minus,
                "v(outp)": output / 2, "v(outn)": -output / 2}
     names = columns or list(vectors)
     rows = np.column_stack([vectors[column] for column in names])
@@ -120,8 +123,20 @@ def test_missing_run_fails(tmp_path):
     assert edge.main(["--folder", str(tmp_path), "--probes", "no_overlap"]) == 1
 
 
-def test_missing_vector_fails(tmp_path):
-    write_run(tmp_path, "edge", (1e-15, 1e-15), columns=["time", "i(vmp)", "v(outp)", "v(outn)"])
+@pytest.mark.parametrize("nmos_share", [1.0, 0.7, 0.3, 0.0])
+def test_charge_sums_both_halves(tmp_path, capsys, nmos_share):
+    write_run(tmp_path, "edge", (5e-15, -12e-15), nmos_share=nmos_share)
+    edge.bench(tmp_path, probes=("edge",))
+    found = figures(capsys)
+    assert found["edge_rise_fc"] == pytest.approx(5.0, rel=0.02)
+    assert found["edge_fall_fc"] == pytest.approx(-12.0, rel=0.02)
+
+
+@pytest.mark.parametrize("missing", ["i(vmn)", "i(vpp)"])
+def test_missing_vector_fails(tmp_path, missing):
+    columns = ["time", "i(vmp)", "i(vmn)", "i(vpp)", "i(vpn)", "v(outp)", "v(outn)"]
+    columns.remove(missing)
+    write_run(tmp_path, "edge", (1e-15, 1e-15), columns=columns)
     with pytest.raises(MeasurementError):
         edge.bench(tmp_path, probes=("edge",))
 

@@ -17,8 +17,9 @@ GUARD = 2e-6
 REACH = 6e-6
 POINTS_PER_US = 100
 
-PLUS = "i(vmp)"
-MINUS = "i(vmn)"
+# Each Miller capacitor is split between the NMOS and the PMOS cascode source
+PLUS = ("i(vmp)", "i(vpp)")
+MINUS = ("i(vmn)", "i(vpn)")
 PROBES = ("edge", "no_overlap", "ideal_clock", "load_held", "input_held")
 
 
@@ -87,11 +88,11 @@ def last_edges(stop, first, period, reach=REACH):
 
 def probe(folder, name, first, period):
     data = measure.read_vectors(folder / f"edge_{name}.txt")
-    for vector in ("time", PLUS, MINUS, "v(outp)", "v(outn)"):
+    for vector in ("time", *PLUS, *MINUS, "v(outp)", "v(outn)"):
         if vector not in data:
             raise MeasurementError(f"edge_{name}.txt lacks {vector}")
     t = data["time"]
-    current = data[PLUS] - data[MINUS]
+    current = sum(data[vector] for vector in PLUS) - sum(data[vector] for vector in MINUS)
     output = data["v(outp)"] - data["v(outn)"]
     rising, falling = last_edges(t[-1], first, period)
 

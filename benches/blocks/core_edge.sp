@@ -1,6 +1,6 @@
-core_edge: charge that each chopper edge delivers into the Miller nodes
+core_edge: charge that each chopper edge delivers into the Miller capacitors
 * =============================================================================
-* core_edge.sp : chopper edge charge into the Miller nodes
+* core_edge.sp : chopper edge charge into the Miller capacitors
 * =============================================================================
 
 * -----------------------------------------------------------------------------
@@ -85,16 +85,20 @@ IG4A     AVDD    FA      {1u+inull}
 IG4B     AVDD    FB      {1u-inull}
 
 * -----------------------------------------------------------------------------
-* Core, with the Miller current sensed at the cascode sources
+* Core, with the Miller currents sensed at the cascode sources
 * -----------------------------------------------------------------------------
 
 XGM  AVDD AVSS IN_GM S1 S2 gm12_tail
 XGM12 AVSS INP INN FBP FBN FA FB P1 P1B P2 P2B S1 S2 gm12
-XFC  AVDD AVSS FA FB Q1 Q1B Q2 Q2B IP_FCS IN_FCS CMC CSP CSN GPP GNP GPN GNN fcsum
-XOUT AVDD AVSS OUTP OUTN GPP GNP GPN GNN MILLERP MILLERN CMC IP_OUT IN_OUT outab
+XFC  AVDD AVSS FA FB Q1 Q1B Q2 Q2B IP_FCS IN_FCS CMC CSP CSN GPP GNP GPN GNN CPP CPN fcsum
+XOUT AVDD AVSS OUTP OUTN GPP GNP GPN GNN MILLERP MILLERN CMC IP_OUT IN_OUT
++ PMILLERP PMILLERN outab
 
-VMP      CSP     MILLERP 0
-VMN      CSN     MILLERN 0
+* NMOS and PMOS shares of each Miller capacitor
+VMP      CSP     MILLERP  0
+VMN      CSN     MILLERN  0
+VPP      CPP     PMILLERP 0
+VPN      CPN     PMILLERN 0
 
 .options reltol=1e-5 abstol=1e-14 chgtol=1e-18
 
@@ -102,7 +106,7 @@ VMN      CSN     MILLERN 0
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save i(vmp) i(vmn) v(outp) v(outn)
+save i(vmp) i(vmn) i(vpp) i(vpn) v(outp) v(outn)
 
 * Each probe first runs to find the differential Gm4 current that nulls the
 * chopped Miller current, then runs again with it. The two averaging windows
@@ -111,7 +115,7 @@ save i(vmp) i(vmn) v(outp) v(outn)
 
 * Clocks of clkgen
 tran 2n 67.5u 0 50n
-let idiff = i(vmp) - i(vmn)
+let idiff = i(vmp) + i(vpp) - i(vmn) - i(vpn)
 meas tran low avg idiff from=44.5u to=53u
 meas tran high avg idiff from=57u to=65.5u
 let null = (low - high) / 4
@@ -120,7 +124,7 @@ echo "edge_null_na = $&null_na"
 alterparam inull=$&null
 reset
 tran 2n 105u 0 50n
-wrdata edge_edge.txt i(vmp) i(vmn) v(outp) v(outn)
+wrdata edge_edge.txt i(vmp) i(vmn) i(vpp) i(vpn) v(outp) v(outn)
 
 * CH2N and CH2P without overlap, so the cascode sources are never tied
 alterparam overlap=0
@@ -128,7 +132,7 @@ alterparam q_lead=0
 alterparam inull=0
 reset
 tran 2n 67.5u 0 50n
-let idiff = i(vmp) - i(vmn)
+let idiff = i(vmp) + i(vpp) - i(vmn) - i(vpn)
 meas tran low avg idiff from=44.5u to=53u
 meas tran high avg idiff from=57u to=65.5u
 let null = (low - high) / 4
@@ -137,7 +141,7 @@ echo "no_overlap_null_na = $&null_na"
 alterparam inull=$&null
 reset
 tran 2n 105u 0 50n
-wrdata edge_no_overlap.txt i(vmp) i(vmn) v(outp) v(outn)
+wrdata edge_no_overlap.txt i(vmp) i(vmn) i(vpp) i(vpn) v(outp) v(outn)
 
 * Ideal clocks: no dead time, no overlap, exact complements
 alterparam dead=0
@@ -146,7 +150,7 @@ alterparam p_break=1.1n
 alterparam inull=0
 reset
 tran 2n 67.5u 0 50n
-let idiff = i(vmp) - i(vmn)
+let idiff = i(vmp) + i(vpp) - i(vmn) - i(vpn)
 meas tran low avg idiff from=44.5u to=53u
 meas tran high avg idiff from=57u to=65.5u
 let null = (low - high) / 4
@@ -155,7 +159,7 @@ echo "ideal_clock_null_na = $&null_na"
 alterparam inull=$&null
 reset
 tran 2n 105u 0 50n
-wrdata edge_ideal_clock.txt i(vmp) i(vmn) v(outp) v(outn)
+wrdata edge_ideal_clock.txt i(vmp) i(vmn) i(vpp) i(vpn) v(outp) v(outn)
 
 * CH2P held in Q2, clkgen timing otherwise
 alterparam dead=31.8n
@@ -167,7 +171,7 @@ alterparam chop_l=0
 alterparam inull=0
 reset
 tran 2n 67.5u 0 50n
-let idiff = i(vmp) - i(vmn)
+let idiff = i(vmp) + i(vpp) - i(vmn) - i(vpn)
 meas tran low avg idiff from=44.5u to=53u
 meas tran high avg idiff from=57u to=65.5u
 let null = (low - high) / 4
@@ -176,7 +180,7 @@ echo "load_held_null_na = $&null_na"
 alterparam inull=$&null
 reset
 tran 2n 105u 0 50n
-wrdata edge_load_held.txt i(vmp) i(vmn) v(outp) v(outn)
+wrdata edge_load_held.txt i(vmp) i(vmn) i(vpp) i(vpn) v(outp) v(outn)
 
 * CH1 and CH1F held in P2, clkgen timing otherwise
 alterparam chop_l=1
@@ -184,7 +188,7 @@ alterparam chop_p=0
 alterparam inull=0
 reset
 tran 2n 67.5u 0 50n
-let idiff = i(vmp) - i(vmn)
+let idiff = i(vmp) + i(vpp) - i(vmn) - i(vpn)
 meas tran low avg idiff from=44.5u to=53u
 meas tran high avg idiff from=57u to=65.5u
 let null = (low - high) / 4
@@ -193,7 +197,7 @@ echo "input_held_null_na = $&null_na"
 alterparam inull=$&null
 reset
 tran 2n 105u 0 50n
-wrdata edge_input_held.txt i(vmp) i(vmn) v(outp) v(outn)
+wrdata edge_input_held.txt i(vmp) i(vmn) i(vpp) i(vpn) v(outp) v(outn)
 rusage all
 .endc
 

@@ -65,8 +65,8 @@ IG4B     AVDD    FB      1u
 
 XGM  AVDD AVSS IN_GM S1 S2 gm12_tail
 XGM12 AVSS INP INN FBP FBN FA FB P1 P1B P2 P2B S1 S2 gm12
-XFC  AVDD AVSS FA FB Q1 Q1B Q2 Q2B IP_FCS IN_FCS CMC CSP CSN GPP GNP GPN GNN fcsum
-XOUT AVDD AVSS OUTP OUTN GPP GNP GPN GNN CSP CSN CMC IP_OUT IN_OUT outab
+XFC  AVDD AVSS FA FB Q1 Q1B Q2 Q2B IP_FCS IN_FCS CMC CSP CSN GPP GNP GPN GNN CPP CPN fcsum
+XOUT AVDD AVSS OUTP OUTN GPP GNP GPN GNN CSP CSN CMC IP_OUT IN_OUT CPP CPN outab
 
 .control
 set num_threads=1
@@ -150,6 +150,14 @@ echo "out_p_ua = $&out_p_ua"
 let current = 1e6 * abs(@m.xout.xmta.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xout.xmtb.msky130_fd_pr__nfet_g5v0d10v5[id])
 let cmfb_ua = current
 echo "cmfb_ua = $&cmfb_ua"
+
+* Cascode transconductances, gm + gmbs, which set the Miller split
+let gm_ncas = 1e6 * (@m.xfc.xmcnp.msky130_fd_pr__nfet_g5v0d10v5[gm] + @m.xfc.xmcnp.msky130_fd_pr__nfet_g5v0d10v5[gmbs])
+let gm_pcas = 1e6 * (@m.xfc.xmcpp.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xfc.xmcpp.msky130_fd_pr__pfet_g5v0d10v5[gmbs])
+let split_n = gm_ncas / (gm_ncas + gm_pcas)
+echo "gm_ncas_us = $&gm_ncas"
+echo "gm_pcas_us = $&gm_pcas"
+echo "split_n = $&split_n"
 
 * Supply of the three blocks, less the string and the bias and Gm4 stand-ins
 let idd_core = 1e6 * (-i(vdd) - v(x) / 23k - 6u)
