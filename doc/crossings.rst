@@ -14,9 +14,9 @@ and 85 C with resistors and capacitors high.
 2. Results
 ==========
 
-The table below gives the last run of ``make crossings JOBS=3`` at the five
-crossings, nominal sample, with gm12 from its extraction and the other
-blocks from their schematics. Every row was met.
+The table below gives the run of ``make crossings JOBS=3`` on the cells and
+benches of commit 6a519bd at the five crossings, nominal sample, with gm12
+from its extraction and the other blocks from their schematics. Every row was met.
 
 .. list-table::
    :header-rows: 1

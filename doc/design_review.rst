@@ -200,9 +200,9 @@ marked *not built* has no fix in the circuit yet and stands in
        follow the PTAT bias current to 0.69 V while the output NMOS gate
        falls to 0.84 V, and the func bench read -0.003 V of margin at +FS.
      - high
-     - The cascodes are three times as wide and the replica resistor is
-       268k, which gives 0.049 V at ff_hot and 0.293 V at tt. The
-       full-scale error at ff_hot fell from 0.524 % to 0.227 %.
+     - The cascodes are W 132, L 4 with a half-width replica over 268k,
+       which gives 0.043 V at ff_hot and 0.289 V at tt (run of 6a519bd).
+       gain_err_g80 at ff_hot reads 0.256 % in the same run.
      - row ``fold_cascode_margin`` (at least 0.03 V, func bench, every
        corner), trim row ``gain_err_g80`` at ff_hot,
        ``doc/failures/fcsum_cascode_headroom.rst``

@@ -52,3 +52,18 @@ def test_compare_refuses_a_missing_figure():
 def test_missing_run_folder_fails(tmp_path, capsys):
     assert tolerance.main([str(tmp_path / "none"), str(tmp_path / "out"), "--reltol", "1e-5"]) == 1
     assert "tolerance:" in capsys.readouterr().err
+
+
+def test_start_up_file_is_found_beside_the_run(tmp_path):
+    run = tmp_path / "vasel" / "spec" / "ripple" / "tt_sample_1"
+    run.mkdir(parents=True)
+    (tmp_path / "vasel" / "spice").mkdir()
+    (tmp_path / "vasel" / "spice" / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    assert tolerance.start_up_file(run) == (tmp_path / "vasel" / "spice" / ".spiceinit").resolve()
+
+
+def test_missing_start_up_file_fails(tmp_path):
+    run = tmp_path / "vasel" / "spec" / "ripple" / "tt_sample_1"
+    run.mkdir(parents=True)
+    with pytest.raises(SimulationError):
+        tolerance.start_up_file(run)

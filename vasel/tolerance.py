@@ -37,12 +37,27 @@ def ripple_figures(folder):
     return read_figures(output.getvalue())
 
 
+def start_up_file(run_folder):
+    """The .spiceinit that signoff wrote for the configuration of a run folder."""
+    run_folder = pathlib.Path(run_folder).resolve()
+    if len(run_folder.parents) < 3:
+        raise SimulationError(f"{run_folder} is not a signoff run folder")
+    path = run_folder.parents[2] / "spice" / ".spiceinit"
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    return path
+
+
 def rerun(source, target, reltol):
     """Copy a run folder and run its deck again at another reltol."""
     source, target = pathlib.Path(source), pathlib.Path(target)
+    spiceinit = start_up_file(source)
     if target.exists():
         shutil.rmtree(target)
     shutil.copytree(source, target)
+    # ngspice reads the start-up file from its working folder. Without it the
+    # parameter mode differs (ngbehavior=hsa) and the seed draws another sample.
+    shutil.copy(spiceinit, target / ".spiceinit")
     (target / "ripple.txt").unlink()
     deck = target / "run.sp"
     deck.write_text(with_reltol(deck.read_text(), reltol))

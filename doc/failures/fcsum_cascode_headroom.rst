@@ -52,11 +52,14 @@ show it, because its ideal current sources do not rise with temperature.
 
 The sinks and the cascodes share about 0.14 V of spare headroom at ff_hot,
 so the fix moves the fold nodes into the middle of it and widens the
-cascodes. The cascodes are now three times as wide (W 66, gm/ID 18), which
-lowers their VDSAT by about 35 mV, and the replica resistor is 268k in
-place of 275k, which lowers the fold nodes by about 25 mV at ff_hot. After
-the change ``signoff sim signoff/vasel.toml func --corner tt,ss_cold,ff_hot``
-(schematic, nominal sample) reads the following.
+cascodes. A first change made them three times as wide (W 66, L 2, gm/ID 18)
+with the replica resistor at 268k in place of 275k, and read 0.049 V at
+ff_hot. The edge-step work then took the cascodes to W 132, L 4 to cut their
+threshold mismatch, with the replica at half their width (W 66, L 4) over
+the same 268k. The following
+table gives the design as it stands, from the whole run
+``signoff run signoff/vasel.toml`` of commit 6a519bd (func bench, nominal
+sample, gm12 extracted and the other blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -65,22 +68,21 @@ the change ``signoff sim signoff/vasel.toml func --corner tt,ss_cold,ff_hot``
      - Cascode margin
      - Full-scale error
    * - tt
-     - 0.293 V
-     - 0.132 %
+     - 0.289 V
+     - 0.140 %
    * - ss_cold
-     - 0.488 V
-     - 0.520 %
+     - 0.484 V
+     - 0.635 %
    * - ff_hot
-     - 0.049 V
-     - 0.227 %
+     - 0.043 V
+     - 0.245 %
 
 The full-scale error at ss_cold did not move, so it has another cause. The
 sinks keep about 0.05 V at ss_cold and 0.06 V at ff_hot at zero input. A
 larger margin at ff_hot needs either a fold reference that rises less with
 temperature or a higher output NMOS gate.
 
-``signoff sim signoff/vasel.toml trim --corner ff_hot --samples 0`` after
-the change reads a gain error of 0.335 % at gain 80 (0.654 % in the last
-full run before it) and 0.012 % at gain 16, with code 8. That run still
-slipped 120 chopper periods, so its figures wait for a run with a divider
-that holds its state.
+The trim bench of the same run reads a gain error at gain 80 of 0.256 % at
+ff_hot (nominal sample, no slipped period), which meets its row. The margin of 0.043
+V rests on a rebalanced PTAT fold reference, so it moves with any change to
+the bias.
