@@ -12,8 +12,9 @@
 
 XCORE  AVDD 0 INP INN FBP FBN OUTP OUTN CLK RANGE TRIM3 TRIM2 TRIM1 TRIM0
 + RRL_EN GPP GNP GPN GNN CSP CSN CMCI IP_OUT IN_OUT SEL80 SEL16 T0 T0B T1 T1B
-+ T2 T2B T3 T3B vasel_core
-XOUTAB AVDD 0 OUTP OUTN GPP GNP GPN GNN CSP CSN CMCO IP_OUT IN_OUT outab
++ T2 T2B T3 T3B CPP CPN vasel_core
+XOUTAB AVDD 0 OUTP OUTN GPP GNP GPN GNN CSP CSN CMCO IP_OUT IN_OUT CPP CPN
++ outab
 XFBNET OUTP OUTN FBP FBN SEL80 SEL16 T0 T0B T1 T1B T2 T2B T3 T3B 0 fbnet
 
 LBREAK CMCO CMCI 1e6
