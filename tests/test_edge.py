@@ -116,6 +116,19 @@ def test_worst_edge_in_both_orders(tmp_path, capsys, charges):
     assert found["edge_step_fall_uv"] == pytest.approx(-8.0, rel=0.05)
 
 
+@pytest.mark.parametrize("charges, steps, smaller", [
+    ((5e-15, -12e-15), (30e-6, -8e-6), "edge_remainder_rise_uv"),
+    ((-12e-15, 5e-15), (-8e-6, 30e-6), "edge_remainder_fall_uv"),
+])
+def test_remainder_of_the_step_in_both_orders(tmp_path, capsys, charges, steps, smaller):
+    write_run(tmp_path, "edge", charges, steps=steps)
+    edge.bench(tmp_path, probes=("edge",))
+    found = figures(capsys)
+    # 30 uV + 5 fC / 100 pF and -8 uV - 12 fC / 100 pF
+    assert found["edge_remainder_uv"] == pytest.approx(128.0, rel=0.03)
+    assert found[smaller] == pytest.approx(80.0, rel=0.03)
+
+
 def test_missing_run_fails(tmp_path):
     write_run(tmp_path, "edge", (1e-15, 1e-15))
     with pytest.raises(MeasurementError):

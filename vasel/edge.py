@@ -22,6 +22,11 @@ PLUS = ("i(vmp)", "i(vpp)")
 MINUS = ("i(vmn)", "i(vpn)")
 PROBES = ("edge", "no_overlap", "ideal_clock", "load_held", "input_held")
 
+# Whole Miller capacitor per side, both shares. A charge q into the P side
+# moves the differential output by -q/MILLER, and the remainder of a step is
+# what the cascode sources move it by with no charge.
+MILLER = 100e-12
+
 
 # -----------------------------------------------------------------------------
 # Charge and step at one edge
@@ -96,14 +101,19 @@ def probe(folder, name, first, period):
     output = data["v(outp)"] - data["v(outn)"]
     rising, falling = last_edges(t[-1], first, period)
 
-    charges, steps = [], []
+    charges, steps, remainders = [], [], []
     for label, edge in (("rise", rising), ("fall", falling)):
-        charges.append(edge_charge(t, current, edge) * 1e15)
-        steps.append(edge_step(t, output, edge) * 1e6)
+        charge = edge_charge(t, current, edge)
+        step = edge_step(t, output, edge)
+        charges.append(charge * 1e15)
+        steps.append(step * 1e6)
+        remainders.append((step + charge / MILLER) * 1e6)
         post.emit(f"{name}_{label}_fc", charges[-1])
         post.emit(f"{name}_step_{label}_uv", steps[-1])
+        post.emit(f"{name}_remainder_{label}_uv", remainders[-1])
     post.emit(f"{name}_fc", measure.worst([abs(value) for value in charges], "max"))
     post.emit(f"{name}_step_uv", measure.worst([abs(value) for value in steps], "max"))
+    post.emit(f"{name}_remainder_uv", measure.worst([abs(value) for value in remainders], "max"))
 
 
 def bench(folder, probes=PROBES):

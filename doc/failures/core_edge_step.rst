@@ -4,15 +4,19 @@ Output step at every chopper edge
 1 Design
 --------
 
-The summing stage demodulates at the sources of its NMOS cascodes (CSP, CSN),
-which are also the low-impedance ends of the 100 pF Miller capacitors, and at
-the sources of its PMOS cascodes (CPP, CPN). CH2N and CH2P make before they
+The summing stage demodulates at the sources of its NMOS cascodes (CSP, CSN)
+and at the sources of its PMOS cascodes (CPP, CPN). Each 100 pF Miller
+capacitor is split between the two low-impedance nodes of its side, 62.5 pF
+to the NMOS cascode source and 37.5 pF to the PMOS cascode source, in the
+ratio of the two cascodes' gm + gmbs (111.2 and 66.9 µS at tt, core_op,
+nominal sample). Until attempt 11 the whole 100 pF went to the NMOS cascode
+source. CH2N and CH2P make before they
 break, because a fold node left open for even a few nanoseconds slews at its
 4 µA over about 0.7 pF. clkgen gives the Q phases an overlap of 17.4 ns at tt.
 
 The differential output moves at an edge by the charge that reaches the
-Miller capacitors over Cm, plus any step of CSP minus CSN, which the output
-follows at once. With the RRL on, the first cut showed a random step of 0.38
+Miller capacitors over Cm, plus the step of the cascode sources weighted by
+their shares of Cm, which the output follows at once. With the RRL on, the first cut showed a random step of 0.38
 to 1.32 mV at every edge on the ten tt samples. The step sets the RRL-on
 ripple floor, and it was also held to set most of the RRL-on offset (119.4
 µV worst, sample 8), which section 5 does not confirm. The ripple and offset
@@ -23,8 +27,8 @@ Miller capacitors.
 -------
 
 core_edge closes gm12, fcsum and outab at gain 80 with zero input, as
-core_tran does, and senses the current from each cascode source into its
-Miller capacitor with a zero-volt source. The clock phases are pulses through
+core_tran does, and senses the current from each of the four cascode
+sources into its share of a Miller capacitor with a zero-volt source. The clock phases are pulses through
 100 ohm that copy clkgen's edges at tt with its core loads, measured on the
 schematic of clkgen. The following table gives those times from each CHOP
 edge.
@@ -40,12 +44,14 @@ P1B falls, P1 rises            32.5, 33.7  1.0, 2.1
 
 Each probe first runs 67.5 µs to find the differential Gm4 current that
 nulls the chopped Miller current (the RRL's settled state), then runs 105 µs
-with it. The charge of an edge is the integral of I(CSP) minus I(CSN) within
-2 µs of the edge, less straight lines fitted from 2 to 6 µs on either side, so
+with it. The charge of an edge is the integral of I(CSP) + I(CPP) minus
+I(CSN) + I(CPN) within 2 µs of the edge, less straight lines fitted from 2 to 6 µs on either side, so
 the chopped current's share is removed. The output step is the jump between
-straight lines fitted to the differential output in the same windows. The
-last rising and the last falling CHOP edge are printed separately. One sample
-takes about 40 s on one core.
+straight lines fitted to the differential output in the same windows, and
+its remainder is the step plus the charge over the 100 pF of a side. The
+last rising and the last falling CHOP edge are printed separately. The five
+probes of one sample take about 80 s on one core, and the bench's eleven runs
+take 7.7 minutes on two.
 
 Without the Gm4 null the output ramps, and the ramp current through the 5 pF
 gate capacitors of outab moves the cascode currents and so the cascode
@@ -128,6 +134,54 @@ made the step larger, which section 3.1 explains, because a fold-node short
 ties CSP and CSN through the CH2N switches for the whole window. Blanking at
 the fold nodes was therefore not tried again.
 
+3.3 Step with the split Miller capacitors
+.........................................
+
+With the split of attempt 11, the NMOS and PMOS shares each take a large
+charge at every edge, of opposite sign (+58.4 and -59.0 fC at the rising
+edge of tt sample 8), because the load step moves the two cascode sources in
+opposite directions. The rows hold their sum. The output step of an edge is
+then -10 µV/fC times that sum plus a remainder that carries no Miller charge
+and alternates in sign from edge to edge, which the bench prints as the
+remainder of each probe. The following table gives it for the worse edge of
+each sample, with the Gm4 null of the clkgen-timing probe, from the
+core_edge run at tt (schematic, cells of commit 9dd31a6).
+
+======  ==========  ==========  ===========  ==========  ===========  ==========
+Sample  clkgen      no overlap  ideal clock  CH2P held   CH1 held     Null (nA)
+        (µV)        (µV)        (µV)         (µV)        (µV)
+======  ==========  ==========  ===========  ==========  ===========  ==========
+1       88          88          88           82          13           -121
+2       49          46          46           53          13           -70
+3       37          37          36           31          10           49
+4       28          27          27           31          11           44
+5       13          14          13           13          5            -18
+6       14          14          15           20          14           27
+7       66          67          66           67          1            -106
+8       90          90          90           4           99           -2
+9       54          54          54           29          29           -63
+10      73          72          73           80          1            -119
+======  ==========  ==========  ===========  ==========  ===========  ==========
+
+The overlap and the clock timing do not change the remainder by more than 4
+µV on any sample. On sample 8 it goes with CH2P, and it is the residue of
+the load step, because the two cascode sources moved in a ratio of 1.42
+(1.66 for the split). On the other nine samples it stays with CH2P held and
+goes with CH1 and CH1F held, and it follows the Gm4 current that nulls the
+chopped Miller current, at 0.56 to 0.86 µV/nA with CH2P held. Its cause
+behind the input choppers has not been measured yet. Note that holding CH1
+and CH1F also changes the loop, because Gm2 is then no longer chopped.
+
+The CH2 overlap adds the rest. Its share is the clkgen-timing charge less the
+no-overlap charge, up to 9.2 fC (sample 9, -10.6 against -1.4 fC), which
+comes from the NMOS and the PMOS shares in about equal parts (-5.3 and -4.0
+fC on sample 9). The overlap charge is the cascode-source mismatch times the
+overlap over the on-resistance of the CH2 switches, while the drop across
+the switches is the branch current times the same resistance. The product
+of the two is fixed by the mismatch, the 17.4 ns overlap and the 4 µA
+branch, so the switch size can only trade this charge against the headroom
+of the sinks and the loads.
+
 4 Attempts
 ----------
 
@@ -190,22 +244,80 @@ No.    Change                                               Q overlap      Step 
 10     as 9, clkgen prototype                               2.9 ns         17 to 204
 =====  ===================================================  =============  ===============
 
-The core_edge rows on the fcsum of attempt 7, from a whole run of the core
-configuration, are listed below. Every other core row stays met at the
-three corners.
+Attempt 11 is the split that fcsum, outab, vasel_core and vasel now carry,
+62.5 pF at the NMOS and 37.5 pF at the PMOS cascode source, in the ratio of
+the cascodes' gm + gmbs. Attempt 12 is a prototype on top of it that halves
+the overlap current by doubling the on-resistance of both CH2 switch sets
+(CH2N and CH2P at W 1, L 1). Both were run with core_edge at tt on ten
+samples (signoff sim of the core configuration, cells of commit 9dd31a6 for
+attempt 11, schematic). Attempt 12 changes no device count, so its samples
+are those of attempt 11.
 
-==========================  ===============  ==========================
-Row                         Figure           Worst (tt sample)
-==========================  ===============  ==========================
-core_edge_charge            0.000001 fC      met at every corner
-core_edge_charge_mismatch   5.5 to 21.4 fC   21.4 (8)
-core_edge_step_mismatch     206 to 585 µV    585 (4)
-core_edge_no_overlap        3.2 to 7.9 fC    7.9 (8)
-core_edge_ideal_clock       2.6 to 6.2 fC    6.2 (10)
-core_edge_load_held         2.2 to 17.5 fC   17.5 (7)
-core_edge_input_held        4.1 to 19.5 fC   19.5 (8)
-core_edge_load_held_step    12 to 173 µV     173 (7)
-==========================  ===============  ==========================
+=====  ===================================================  =============  ===============  ===============
+No.    Change                                               Q overlap      Charge (fC)      Step (µV)
+=====  ===================================================  =============  ===============  ===============
+11     as 7, Miller capacitors split 62.5/37.5              17.4 ns        2.2 to 10.6      19 to 133
+12     as 11, CH2N and CH2P switches W 1 (prototype)        17.4 ns        2.5 to 6.4       16 to 96
+=====  ===================================================  =============  ===============  ===============
+
+Attempt 12 cuts the overlap's share of the charge by about half (sample 9,
+9.2 to 4.9 fC), as section 3.3 predicts, and leaves the remainder of section
+3.3 within 8 µV on every sample, so the worst step falls only from 133 to 96
+µV. It costs the drop across the switches, which takes the sink margin at
+ff_hot from 0.026 to 0.016 V and the load margin from 0.086 to 0.054 V. It
+was not put into fcsum, because the remainder now sets the step and the
+ripple runs of section 5 are of attempt 11.
+
+The core_edge rows on the fcsum of attempt 7 and of attempts 11 and 12, each
+from core_edge at tt on ten samples, are listed below with the worst tt
+sample in parentheses.
+
+==========================  ====================  ====================  ====================
+Row                         Attempt 7             Attempt 11            Attempt 12
+==========================  ====================  ====================  ====================
+core_edge_charge            0.000001 fC           0.44 fC               0.44 fC
+core_edge_charge_mismatch   5.5 to 21.4 fC (8)    2.2 to 10.6 fC (9)    2.5 to 6.4 fC (9)
+core_edge_step_mismatch     206 to 585 µV (4)     19 to 133 µV (9)      16 to 96 µV (9)
+core_edge_no_overlap        3.2 to 7.9 fC (8)     1.4 to 3.8 fC (8)     1.0 to 3.9 fC (3)
+core_edge_ideal_clock       2.6 to 6.2 fC (10)    0.33 to 2.8 fC (1)    0.18 to 2.7 fC (2)
+core_edge_load_held         2.2 to 17.5 fC (7)    1.6 to 12.4 fC (8)    1.7 to 8.8 fC (8)
+core_edge_input_held        4.1 to 19.5 fC (8)    1.1 to 9.2 fC (9)     0.15 to 5.4 fC (6)
+core_edge_load_held_step    12 to 173 µV (7)      29 to 127 µV (8)      20 to 95 µV (1)
+==========================  ====================  ====================  ====================
+
+The nominal sample now gives 0.32 and -0.44 fC at the two edges (4.8 µV of
+step), which is within the 1 fC row. The split was checked against every
+stability and headroom row of the core at the three corners (core_loop and
+core_inner at the three corners, core_cmfb and core_op at the three
+corners, nominal sample), and against the amplifier's loop and cmfb benches
+at the three corners. The following table gives the worst figure of each
+row.
+
+===========================  ========  ========  ========  ===========  ===========
+Row                          tt        ss_cold   ff_hot    Attempt 12   Limit
+                                                           (worst)
+===========================  ========  ========  ========  ===========  ===========
+core_pm_g16 (deg)            89.4      89.5      89.3      89.3         50 min
+core_open_loop_gain (dB)     117.7     105.9     106.5     104.6        100 min
+core_pm_inner_dm (deg)       53.3      54.1      53.1      53.7         50 min
+core_pm_inner_cm (deg)       60.0      59.6      61.5      59.6         50 min
+core_pm_cmfb (deg)           87.4      86.9      87.9      86.9         60 min
+core_headroom (V)            0.056     0.079     0.026     0.016        0 min
+pm_g16 (deg)                 88.7      88.8      88.5      not run      50 min
+pm_cmfb (deg)                90.2      90.2      90.9      not run      50 min
+===========================  ========  ========  ========  ===========  ===========
+
+Every row is met. The worst inner-loop figures come from the breaks that
+open the other share of the Miller capacitor. With both shares closed, the
+break at the NMOS cascode source gives 112 degrees or more (differential)
+and 135 degrees or more (common mode), and the break at the PMOS cascode
+source does not cross unity in differential mode (loop gain peak -3.6 to
+-5.4 dB). The CMFB loop lost about 17 degrees against the whole run of
+commit 6a519bd (106.0 degrees worst in the amplifier) and keeps 37 degrees
+over its row. The main loop is unchanged within 0.3 degrees. The
+amplifier's func bench at tt gives 0.150% settled full-scale error, no
+slipped period and 15.3 µV of ripple after the range change (14.6 µV
+before).
 
 5 Amplifier
 -----------
@@ -267,18 +379,56 @@ Sample  Offset (µV)  Reduct. (dB)  Step 80 (µV)  Step 16 (µV)  Slips
 10      53.5         35.6          368           405           0
 ======  ===========  ============  ============  ============  =====
 
+The ripple bench was run again on the ten tt samples with the split of
+attempt 11 (signoff sim of the ripple bench at tt, ten samples, cells of
+commit 9dd31a6, gm12 extracted, the other blocks schematic). Every sample's
+RRL-on offset agrees within 2.6 µV with the whole run of commit 6a519bd,
+which had the same samples and the whole Miller capacitor at the NMOS
+cascode source. The following table gives each sample.
+
+======  ==========  =========  =========  =========  =========  =========  ==========  ==========
+Sample  Off 80      On 80      On 16      Reduct.    Step 80    Step 16    Offset      Offset
+        (µV)        (µV)       (µV)       (dB)       (µV)       (µV)       (µV)        6a519bd
+======  ==========  =========  =========  =========  =========  =========  ==========  ==========
+1       6783        5.6        65.9       39.8       62         68         4.1         3.6
+2       6754        3.6        74.1       38.7       134        91         39.5        40.1
+3       14071       3.2        133.1      39.9       148        27         70.5        69.1
+4       1383        1.8        18.7       37.1       23         6          16.1        15.5
+5       3993        11.2       68.3       35.0       176        65         65.6        66.8
+6       3904        2.8        33.7       40.7       108        90         9.8         11.5
+7       11440       16.7       115.4      39.3       128        20         71.0        70.5
+8       2041        40.6       53.5       31.3       122        105        30.6        33.2
+9       11817       9.4        123.1      39.1       237        142        88.6        90.5
+10      10426       11.6       116.5      38.5       86         60         13.4        14.0
+======  ==========  =========  =========  =========  =========  =========  ==========  ==========
+
+The edge steps fell from 169 to 1224 µV to 23 to 237 µV, and the worst
+reduction at tt rose from 7.8 dB to 31.3 dB (sample 8), which meets the 30
+dB row at tt. No sample slipped a chopper period. The offset did not move,
+as section 5 of the RRL offset note expects. At gain 80 the RRL-on ripple is
+now 1.8 to 40.6 µV. At gain 16 it is 18.7 to 133.1 µV and sets the reduction
+on every sample. It is 0.9 to 1.4% of the sample's RRL-off ripple at gain
+16 on eight samples (1.8 and 2.7% on samples 5 and 8), so it scales with the
+chopped offset more than with the edge step. The
+other two corners were not run with the split, so the row's 1.8 dB at
+ss_cold is not yet replaced.
+
 6 Open
 ------
 
-No attempt meets the 1 fC or the 10 µV limit. The step of the cascode
-sources is the load mismatch over the cascode gm, so area alone would need
-about ten thousand times the first cut's load area. Splitting the Miller
-capacitors between the two cascode sources (attempt 9) cancels it to first
-order and is the change to pursue in outab, with its ratio set by the two
-cascodes' gm and its inner loops checked. The charge stays at 4.8 to 10.7 fC
-even with no overlap, because the fold and load nodes swing by the cascode
-VGS mismatch at every edge, and a Q overlap near 3 ns (attempt 5) takes it to
-5.2 to 11.3 fC.
+No attempt meets the 1 fC or the 10 µV limit. With the split of attempt 11
+the step at tt is 19 to 133 µV, and it has two parts of about equal size.
+The CH2 overlap adds up to 9.2 fC of charge, which the size of the CH2
+switches can only trade against the headroom of the sinks and loads
+(attempt 12), so it has to be cut by a shorter Q overlap in clkgen. The
+no-overlap probe bounds what that can give at 1.4 to 3.8 fC. The remainder
+of 13 to 90 µV carries no Miller charge. On nine samples it follows the
+nulled chopped current at about 0.7 µV/nA and goes with the input choppers,
+and its mechanism is the next measurement to make, with the cascode-source
+and output-gate voltages saved on samples 1 and 10. On sample 8 it is the
+residue of the load step, with the cascode sources moving in a ratio of 1.42
+against the 1.66 of the split. Whether another fixed ratio serves every
+sample has not been checked.
 
-The figures come from the schematic, with estimated wire loads and without
-the well and MIM bottom-plate capacitances that the schematics still lack.
+The figures come from the schematic of fcsum and outab with estimated wire
+loads, junction areas and MIM bottom plates, and from the extracted gm12.
