@@ -6,32 +6,32 @@ Output step at every chopper edge
 
 The summing stage demodulates at the sources of its NMOS cascodes (CSP, CSN)
 and at the sources of its PMOS cascodes (CPP, CPN). Each 100 pF Miller
-capacitor is split between the two low-impedance nodes of its side, 62.5 pF
-to the NMOS cascode source and 37.5 pF to the PMOS cascode source, in the
-ratio of the two cascodes' gm + gmbs (111.2 and 66.9 µS at tt, core_op,
-nominal sample). Until attempt 11 the whole 100 pF went to the NMOS cascode
-source. CH2N and CH2P make before they
-break, because a fold node left open for even a few nanoseconds slews at its
-4 µA over about 0.7 pF. clkgen gives the Q phases an overlap of 17.4 ns at tt.
+capacitor is split between the two low-impedance nodes of its side, 62.5 pF to
+the NMOS cascode source and 37.5 pF to the PMOS cascode source, in the ratio
+of the two cascodes' gm + gmbs (111.2 and 66.9 µS at tt, core_op, nominal
+sample). Until attempt 11 the whole 100 pF went to the NMOS cascode source.
+CH2N and CH2P make before they break, because a fold node left open for even a
+few nanoseconds slews at its 4 µA over about 0.7 pF. clkgen gives the Q phases
+an overlap of 17.4 ns at tt.
 
-The differential output moves at an edge by the charge that reaches the
-Miller capacitors over Cm, plus the step of the cascode sources weighted by
-their shares of Cm, which the output follows at once. With the RRL on, the first cut showed a random step of 0.38
-to 1.32 mV at every edge on the ten tt samples. The step sets the RRL-on
-ripple floor, and it was also held to set most of the RRL-on offset (119.4
-µV worst, sample 8), which section 5 does not confirm. The ripple and offset
-rows need it below 10 µV, which is 1 fC of differential charge into the
-Miller capacitors.
+The differential output moves at an edge by the charge that reaches the Miller
+capacitors over Cm, plus the step of the cascode sources weighted by their
+shares of Cm, which the output follows at once. With the RRL on, the first cut
+showed a random step of 0.38 to 1.32 mV at every edge on the ten tt samples.
+The step sets the RRL-on ripple floor, and it was also held to set most of the
+RRL-on offset (119.4 µV worst, sample 8), which section 5 does not confirm.
+The ripple and offset rows need it below 10 µV, which is 1 fC of differential
+charge into the Miller capacitors.
 
 2 Bench
 -------
 
 core_edge closes gm12, fcsum and outab at gain 80 with zero input, as
-core_tran does, and senses the current from each of the four cascode
-sources into its share of a Miller capacitor with a zero-volt source. The clock phases are pulses through
-100 ohm that copy clkgen's edges at tt with its core loads, measured on the
-schematic of clkgen. The following table gives those times from each CHOP
-edge.
+core_tran does, and senses the current from each of the four cascode sources
+into its share of a Miller capacitor with a zero-volt source. The clock phases
+are pulses through 100 ohm that copy clkgen's edges at tt with its core loads,
+measured on the schematic of clkgen. The following table gives those times
+from each CHOP edge.
 
 =============================  ==========  ============
 Event                          Time (ns)   Edge (ns)
@@ -42,16 +42,16 @@ Q2B rises, Q2 falls            18.0, 18.5  0.8, 0.7
 P1B falls, P1 rises            32.5, 33.7  1.0, 2.1
 =============================  ==========  ============
 
-Each probe first runs 67.5 µs to find the differential Gm4 current that
-nulls the chopped Miller current (the RRL's settled state), then runs 105 µs
-with it. The charge of an edge is the integral of I(CSP) + I(CPP) minus
-I(CSN) + I(CPN) within 2 µs of the edge, less straight lines fitted from 2 to 6 µs on either side, so
-the chopped current's share is removed. The output step is the jump between
-straight lines fitted to the differential output in the same windows, and
-its remainder is the step plus the charge over the 100 pF of a side. The
-last rising and the last falling CHOP edge are printed separately. The five
-probes of one sample take about 80 s on one core, and the bench's eleven runs
-take 7.7 minutes on two.
+Each probe first runs 67.5 µs to find the differential Gm4 current that nulls
+the chopped Miller current (the RRL's settled state), then runs 105 µs with
+it. The charge of an edge is the integral of I(CSP) + I(CPP) minus I(CSN) +
+I(CPN) within 2 µs of the edge, less straight lines fitted from 2 to 6 µs on
+either side, so the chopped current's share is removed. The output step is the
+jump between straight lines fitted to the differential output in the same
+windows, and its remainder is the step plus the charge over the 100 pF of a
+side. The last rising and the last falling CHOP edge are printed separately.
+The five probes of one sample take about 80 s on one core, and the bench's
+eleven runs take 7.7 minutes on two.
 
 Without the Gm4 null the output ramps, and the ramp current through the 5 pF
 gate capacitors of outab moves the cascode currents and so the cascode
@@ -166,10 +166,11 @@ Sample  clkgen      no overlap  ideal clock  CH2P held   CH1 held     Null (nA)
 The overlap and the clock timing do not change the remainder by more than 4
 µV on any sample. On sample 8 it goes with CH2P, and it is the residue of
 the load step, because the two cascode sources moved in a ratio of 1.42
-(1.66 for the split). On the other nine samples it stays with CH2P held and
-goes with CH1 and CH1F held, and it follows the Gm4 current that nulls the
-chopped Miller current, at 0.56 to 0.86 µV/nA with CH2P held. Its cause
-behind the input choppers has not been measured yet. Note that holding CH1
+(1.66 for the split). On samples 1 to 7 and 10 it stays with CH2P held and
+goes with CH1 and CH1F held, and on sample 9 each hold removes about half of
+it. With CH2P held it follows the Gm4 current that nulls the chopped Miller
+current, at 0.56 to 0.86 µV/nA on those nine samples. Its cause behind the
+input choppers has not been measured yet. Note that holding CH1
 and CH1F also changes the loop, because Gm2 is then no longer chopped.
 
 The CH2 overlap adds the rest. Its share is the clkgen-timing charge less the
@@ -287,10 +288,9 @@ core_edge_load_held_step    12 to 173 µV (7)      29 to 127 µV (8)      20 to 
 
 The nominal sample now gives 0.32 and -0.44 fC at the two edges (4.8 µV of
 step), which is within the 1 fC row. The split was checked against every
-stability and headroom row of the core at the three corners (core_loop and
-core_inner at the three corners, core_cmfb and core_op at the three
-corners, nominal sample), and against the amplifier's loop and cmfb benches
-at the three corners. The following table gives the worst figure of each
+stability and headroom row of the core (core_loop, core_inner, core_cmfb and
+core_op) and against the amplifier's loop and cmfb benches, each at the three
+corners on the nominal sample. The following table gives the figure of each
 row.
 
 ===========================  ========  ========  ========  ===========  ===========
@@ -312,9 +312,10 @@ open the other share of the Miller capacitor. With both shares closed, the
 break at the NMOS cascode source gives 112 degrees or more (differential)
 and 135 degrees or more (common mode), and the break at the PMOS cascode
 source does not cross unity in differential mode (loop gain peak -3.6 to
--5.4 dB). The CMFB loop lost about 17 degrees against the whole run of
-commit 6a519bd (106.0 degrees worst in the amplifier) and keeps 37 degrees
-over its row. The main loop is unchanged within 0.3 degrees. The
+-5.4 dB). The CMFB loop lost about 16 degrees, from 106.0 to 90.2 degrees
+worst in the amplifier against the whole run of commit 6a519bd and from 104
+to 86.9 degrees in core_cmfb against attempt 7, and keeps 40 and 27 degrees
+over its rows. The main loop is unchanged within 0.3 degrees. The
 amplifier's func bench at tt gives 0.150% settled full-scale error, no
 slipped period and 15.3 µV of ripple after the range change (14.6 µV
 before).
@@ -405,13 +406,42 @@ Sample  Off 80      On 80      On 16      Reduct.    Step 80    Step 16    Offse
 The edge steps fell from 169 to 1224 µV to 23 to 237 µV, and the worst
 reduction at tt rose from 7.8 dB to 31.3 dB (sample 8), which meets the 30
 dB row at tt. No sample slipped a chopper period. The offset did not move,
-as section 5 of the RRL offset note expects. At gain 80 the RRL-on ripple is
-now 1.8 to 40.6 µV. At gain 16 it is 18.7 to 133.1 µV and sets the reduction
-on every sample. It is 0.9 to 1.4% of the sample's RRL-off ripple at gain
-16 on eight samples (1.8 and 2.7% on samples 5 and 8), so it scales with the
-chopped offset more than with the edge step. The
-other two corners were not run with the split, so the row's 1.8 dB at
-ss_cold is not yet replaced.
+as section 1 of "Offset that the RRL adds through CH2" expects. At gain 80
+the RRL-on ripple is now 1.8 to 40.6 µV.
+
+At gain 16 the RRL-on ripple (18.7 to 133.1 µV) sets the reduction on every
+sample, but it is not a floor. The 40 kHz amplitude of the output, taken over
+25 µs windows that end at 1.4 and 1.5 ms, falls 2.6 to 4.0 times over that
+last 0.1 ms on every tt sample, and it does not fall at all between 1.0 and
+1.1 ms (6185 and 6185 µV on sample 1). The RRL is enabled at 0.875 ms, 0.1 ms
+after the range change, while the 0.37 ms range hold still steers CB1's
+current away from Cint, so the window closes about 0.35 ms after the RRL
+starts to settle instead of 0.6 ms. At gain 80 only sample 8 shows a floor,
+39.2 and 40.6 µV at 0.6 and 0.675 ms.
+
+The same bench at ss_cold (ten samples, same cells) gives the following.
+
+======  ==========  =========  =========  =========  =========  =========  ==========
+Sample  Off 80      On 80      On 16      Reduct.    Step 80    Step 16    Offset
+        (µV)        (µV)       (µV)       (dB)       (µV)       (µV)       (µV)
+======  ==========  =========  =========  =========  =========  =========  ==========
+1       5039        4.4        123.9      32.0       69         78         6.4
+2       5361        14.6       146.3      31.1       133        118        41.9
+3       10090       20.7       239.2      32.2       158        103        76.0
+4       1194        5.0        44.0       28.7       23         11         21.0
+5       2659        9.0        105.2      28.2       180        134        75.6
+6       3250        8.0        72.4       32.8       114        101        6.7
+7       7934        20.6       188.8      32.2       132        91         79.2
+8       919         40.8       63.0       23.4       114        107        34.4
+9       8534        25.1       218.1      31.6       242        210        89.4
+10      7281        18.1       192.5      31.4       86         85         13.6
+======  ==========  =========  =========  =========  =========  =========  ==========
+
+The worst reduction at ss_cold rose from 1.8 dB to 23.4 dB (sample 8) and
+three samples miss 30 dB, all at gain 16, where the ripple again falls 2.4
+to 3.0 times over the last 0.1 ms. At gain 80 sample 8 alone misses, with a
+floor of 41.7 and 40.8 µV at 0.6 and 0.675 ms against 919 µV off (27.1 dB),
+and its edge step is 114 µV. No sample slipped a chopper period.
 
 6 Open
 ------
