@@ -443,6 +443,29 @@ to 3.0 times over the last 0.1 ms. At gain 80 sample 8 alone misses, with a
 floor of 41.7 and 40.8 µV at 0.6 and 0.675 ms against 919 µV off (27.1 dB),
 and its edge step is 114 µV. No sample slipped a chopper period.
 
+At ff_hot (ten samples, same cells) the worst reduction rose from 14.8 dB to
+37.1 dB (sample 8), and five samples also meet the 45 dB stretch row. The
+following table gives each sample.
+
+======  ==========  =========  =========  =========  =========  =========  ==========
+Sample  Off 80      On 80      On 16      Reduct.    Step 80    Step 16    Offset
+        (µV)        (µV)       (µV)       (dB)       (µV)       (µV)       (µV)
+======  ==========  =========  =========  =========  =========  =========  ==========
+1       9063        5.0        33.3       47.6       124        115        24.8
+2       8377        11.3       40.0       45.4       179        67         22.5
+3       20320       10.5       73.9       47.6       119        209        64.5
+4       1408        9.4        7.2        43.5       55         28         12.9
+5       6199        11.2       51.5       40.6       161        94         51.8
+6       4354        1.5        12.9       49.4       84         38         16.5
+7       17132       24.5       89.2       44.5       110        162        63.4
+8       4219        37.9       52.9       37.1       117        68         29.1
+9       16941       12.8       73.6       46.2       194        105        93.1
+10      15515       25.8       85.8       44.1       117        24         5.8
+======  ==========  =========  =========  =========  =========  =========  ==========
+
+No sample slipped a chopper period at any corner. The RRL-on offset is 89.4
+µV worst at ss_cold and 93.1 µV at ff_hot, both on sample 9.
+
 6 Open
 ------
 
@@ -459,6 +482,13 @@ and output-gate voltages saved on samples 1 and 10. On sample 8 it is the
 residue of the load step, with the cascode sources moving in a ratio of 1.42
 against the 1.66 of the split. Whether another fixed ratio serves every
 sample has not been checked.
+
+With the split, the ripple row is met at tt (31.3 dB) and ff_hot (37.1 dB) and
+missed at ss_cold (23.4 dB, sample 8). The three samples that miss there miss
+at gain 16, where the window closes while the RRL still settles after the
+range hold, so that figure is a settling figure. Sample 8 also misses at gain
+80 (27.1 dB) on a 40.8 µV floor that does not settle, beside an edge step of
+114 µV. A gain-16 window opened 0.6 ms after the hold ends has not been run.
 
 The figures come from the schematic of fcsum and outab with estimated wire
 loads, junction areas and MIM bottom plates, and from the extracted gm12.
