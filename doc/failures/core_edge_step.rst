@@ -289,8 +289,8 @@ core_edge_load_held_step    12 to 173 µV (7)      29 to 127 µV (8)      20 to 
 The nominal sample now gives 0.32 and -0.44 fC at the two edges (4.8 µV of
 step), which is within the 1 fC row. The split was checked against every
 stability and headroom row of the core (core_loop, core_inner, core_cmfb and
-core_op) and against the amplifier's loop and cmfb benches, each at the three
-corners on the nominal sample. The following table gives the figure of each
+core_op) and against the amplifier's loop, cmfb and rrl_loop benches, each at
+the three corners on the nominal sample. The following table gives the figure of each
 row.
 
 ===========================  ========  ========  ========  ===========  ===========
@@ -305,6 +305,7 @@ core_pm_cmfb (deg)           87.4      86.9      87.9      86.9         60 min
 core_headroom (V)            0.056     0.079     0.026     0.016        0 min
 pm_g16 (deg)                 88.7      88.8      88.5      not run      50 min
 pm_cmfb (deg)                90.2      90.2      90.9      not run      50 min
+pm_rrl (deg)                 85.0      84.2      85.6      not run      60 min
 ===========================  ========  ========  ========  ===========  ===========
 
 Every row is met. The worst inner-loop figures come from the breaks that
@@ -315,7 +316,8 @@ source does not cross unity in differential mode (loop gain peak -3.6 to
 -5.4 dB). The CMFB loop lost about 16 degrees, from 106.0 to 90.2 degrees
 worst in the amplifier against the whole run of commit 6a519bd and from 104
 to 86.9 degrees in core_cmfb against attempt 7, and keeps 40 and 27 degrees
-over its rows. The main loop is unchanged within 0.3 degrees. The
+over its rows. The main loop is unchanged within 0.3 degrees, and the RRL
+loop keeps the 84.2 degrees at ss_cold of the whole run of commit 6a519bd. The
 amplifier's func bench at tt gives 0.150% settled full-scale error, no
 slipped period and 15.3 µV of ripple after the range change (14.6 µV
 before).
@@ -469,19 +471,29 @@ No sample slipped a chopper period at any corner. The RRL-on offset is 89.4
 6 Open
 ------
 
-No attempt meets the 1 fC or the 10 µV limit. With the split of attempt 11
-the step at tt is 19 to 133 µV, and it has two parts of about equal size.
-The CH2 overlap adds up to 9.2 fC of charge, which the size of the CH2
-switches can only trade against the headroom of the sinks and loads
-(attempt 12), so it has to be cut by a shorter Q overlap in clkgen. The
-no-overlap probe bounds what that can give at 1.4 to 3.8 fC. The remainder
-of 13 to 90 µV carries no Miller charge. On nine samples it follows the
-nulled chopped current at about 0.7 µV/nA and goes with the input choppers,
-and its mechanism is the next measurement to make, with the cascode-source
-and output-gate voltages saved on samples 1 and 10. On sample 8 it is the
-residue of the load step, with the cascode sources moving in a ratio of 1.42
-against the 1.66 of the split. Whether another fixed ratio serves every
-sample has not been checked.
+No attempt meets the 1 fC or the 10 µV limit. With the split of attempt 11 the
+step at tt is 19 to 133 µV, and it has two parts of about equal size. The CH2
+overlap adds up to 9.2 fC of charge, which the size of the CH2 switches can
+only trade against the headroom of the sinks and loads (attempt 12), so it has
+to be cut by a shorter Q overlap in clkgen. The no-overlap probe bounds what
+that can give at 1.4 to 3.8 fC. The remainder of 13 to 90 µV carries no Miller
+charge. On nine samples it follows the nulled chopped current at about 0.7
+µV/nA and goes with the input choppers, and its mechanism is the next
+measurement to make.
+
+A first look reran the core_edge deck of tt sample 1 in ngspice with signoff's
+start-up file, the clkgen-timing probe alone with the cascode-source, gate and
+fold-node voltages saved, which reproduced its null of -121.335 nA. At the
+rising edge CSP minus CSN steps by +113 µV and CPP minus CPN by -53 µV, which
+is about 12.5 nA of current step in the NMOS cascodes against 3.5 nA in the
+PMOS cascodes, and the output gates step by about 240 µV. The two cascodes
+therefore do not carry the same current step, so a split ratio alone may not
+cancel this part. The line-fitted voltage steps and the charges of that edge
+do not yet agree through the Miller capacitors, so the figures of this rerun
+are a lead and not a result. On sample 8 the remainder is the residue of the
+load step, with the cascode sources moving in a ratio of 1.42 against the 1.66
+of the split. Whether another fixed ratio serves every sample has not been
+checked.
 
 With the split, the ripple row is met at tt (31.3 dB) and ff_hot (37.1 dB) and
 missed at ss_cold (23.4 dB, sample 8). The three samples that miss there miss
