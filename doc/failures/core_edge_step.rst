@@ -173,6 +173,13 @@ current, at 0.56 to 0.86 µV/nA on those nine samples. Its cause behind the
 input choppers has not been measured yet. Note that holding CH1
 and CH1F also changes the loop, because Gm2 is then no longer chopped.
 
+On those samples the remainder is not a clean step. The step of the rising
+edge of sample 1 reads -0.3, +125.9 and -92.7 µV with the lines fitted from
+2 to 6, 0.5 to 2 and 4 to 6 µs beside the edge (samples 9 and 10 alike),
+so the output there bends over several microseconds after the edge and the
+fitted jump depends on the windows. On sample 8 the same fits give 54 to 98
+µV, which is a step.
+
 The CH2 overlap adds the rest. Its share is the clkgen-timing charge less the
 no-overlap charge, up to 9.2 fC (sample 9, -10.6 against -1.4 fC), which
 comes from the NMOS and the PMOS shares in about equal parts (-5.3 and -4.0
@@ -477,23 +484,25 @@ overlap adds up to 9.2 fC of charge, which the size of the CH2 switches can
 only trade against the headroom of the sinks and loads (attempt 12), so it has
 to be cut by a shorter Q overlap in clkgen. The no-overlap probe bounds what
 that can give at 1.4 to 3.8 fC. The remainder of 13 to 90 µV carries no Miller
-charge. On nine samples it follows the nulled chopped current at about 0.7
-µV/nA and goes with the input choppers, and its mechanism is the next
-measurement to make.
+charge, and except on sample 8 it depends on the fit windows, because the
+output bends after the edge. On nine samples it follows the nulled chopped
+current at about 0.7 µV/nA and goes with the input choppers, and its mechanism
+is the next measurement to make.
 
 A first look reran the core_edge deck of tt sample 1 in ngspice with signoff's
 start-up file, the clkgen-timing probe alone with the cascode-source, gate and
 fold-node voltages saved, which reproduced its null of -121.335 nA. At the
 rising edge CSP minus CSN steps by +113 µV and CPP minus CPN by -53 µV, which
 is about 12.5 nA of current step in the NMOS cascodes against 3.5 nA in the
-PMOS cascodes, and the output gates step by about 240 µV. The two cascodes
-therefore do not carry the same current step, so a split ratio alone may not
-cancel this part. The line-fitted voltage steps and the charges of that edge
-do not yet agree through the Miller capacitors, so the figures of this rerun
-are a lead and not a result. On sample 8 the remainder is the residue of the
-load step, with the cascode sources moving in a ratio of 1.42 against the 1.66
-of the split. Whether another fixed ratio serves every sample has not been
-checked.
+PMOS cascodes, and the output gates step by about 240 µV. The line-fitted
+voltage steps and the charges of that edge do not agree through the Miller
+capacitors, because these voltages bend after the edge as the output does
+(section 3.3), so the figures of this rerun are a lead and not a result. A fit
+that follows the bend, or a longer settled window, is needed before the
+remainder of these samples is taken as a step. On sample 8 the remainder is
+the residue of the load step, with the cascode sources moving in a ratio of
+1.42 against the 1.66 of the split. Whether another fixed ratio serves every
+sample has not been checked.
 
 With the split, the ripple row is met at tt (31.3 dB) and ff_hot (37.1 dB) and
 missed at ss_cold (23.4 dB, sample 8). The three samples that miss there miss
