@@ -91,12 +91,14 @@ XMD3H  summing_p P2B       summing_p AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.4
 * While HOLD is high after a RANGE edge, the series gates leave the summing
 * nodes floating, so Cint keeps its charge, and the short takes the
 * differential current that the output step drives through Cs and CB1.
-XMHSP  buffer_p  HOLDB     path_p    AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XMHSQ  buffer_p  HOLD      path_p    AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XMHSN  buffer_n  HOLDB     path_n    AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XMHSM  buffer_n  HOLD      path_n    AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XMHBN  buffer_p  HOLD      buffer_n  AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
-XMHBP  buffer_p  HOLDB     buffer_n  AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 ad=0.58 as=0.58 pd=4.58   ps=4.58
+* The gates are of minimum width because every femtofarad on the CH3 path
+* nodes draws about 0.08 pA per mV of Gm3 offset from the integrator.
+XMHSP  buffer_p  HOLDB     path_p    AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMHSQ  buffer_p  HOLD      path_p    AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMHSN  buffer_n  HOLDB     path_n    AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMHSM  buffer_n  HOLD      path_n    AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMHBN  buffer_p  HOLD      buffer_n  AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
+XMHBP  buffer_p  HOLDB     buffer_n  AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42   ps=1.42
 
 * -----------------------------------------------------------------------------
 * Gm3 integrator
@@ -105,13 +107,18 @@ XMHBP  buffer_p  HOLDB     buffer_n  AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=2  
 * Tail, 2 uA
 XMT3   tail3     IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=12   L=8   ad=3.48 as=3.48 pd=24.58  ps=24.58
 
-* Input pair in its own well, 400 um2 for 0.6 mV, gm/ID 15 at L 8, 0.02 uA/um
-XM3P   control_n summing_p tail3     tail3    sky130_fd_pr__pfet_g5v0d10v5 W=50   L=8   ad=14.5 as=14.5 pd=100.58 ps=100.58
-XM3N   control_p summing_n tail3     tail3    sky130_fd_pr__pfet_g5v0d10v5 W=50   L=8   ad=14.5 as=14.5 pd=100.58 ps=100.58
+* Input pair in its own well, 1600 um2 for 0.3 mV, gm/ID 15 at L 16, 0.01 uA/um
+* The offset of Gm3 reaches the integrator through the switched CH3 path
+* nodes at about 3.5 pA per mV, so both pair and loads are sized for area.
+XM3P   control_n summing_p tail3     tail3    sky130_fd_pr__pfet_g5v0d10v5 W=100  L=16  ad=29   as=29   pd=200.58 ps=200.58
+XM3N   control_p summing_n tail3     tail3    sky130_fd_pr__pfet_g5v0d10v5 W=100  L=16  ad=29   as=29   pd=200.58 ps=200.58
 
-* Loads, gm/ID 6 at L 20, 0.3 mV referred to the input
-XML3P  control_n load_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=20  ad=1.16 as=1.16 pd=8.58   ps=8.58
-XML3N  control_p load_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=20  ad=1.16 as=1.16 pd=8.58   ps=8.58
+* Loads, two W 8 L 20 units in series per side, gm/ID 6, 0.15 mV referred
+* to the input
+XML3P  control_n load_gate load_mid_n AVSS    sky130_fd_pr__nfet_g5v0d10v5 W=8    L=20  ad=2.32 as=2.32 pd=16.58  ps=16.58
+XML3Q  load_mid_n load_gate AVSS     AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=8    L=20  ad=2.32 as=2.32 pd=16.58  ps=16.58
+XML3N  control_p load_gate load_mid_p AVSS    sky130_fd_pr__nfet_g5v0d10v5 W=8    L=20  ad=2.32 as=2.32 pd=16.58  ps=16.58
+XML3M  load_mid_p load_gate AVSS     AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=8    L=20  ad=2.32 as=2.32 pd=16.58  ps=16.58
 
 * Cint, 40 pF per side
 XCIP control_p summing_n sky130_fd_pr__cap_mim_m3_1 W=141.3 L=141.3
@@ -121,16 +128,19 @@ XCIN control_n summing_p sky130_fd_pr__cap_mim_m3_1 W=141.3 L=141.3
 * Gm3 output common mode
 * -----------------------------------------------------------------------------
 
-* Sense pair against IP_RRL, 1 uA tail, gm/ID 15 at L 2
+* Sense pair against IP_RRL, 1 uA tail, gm/ID 6 at L 8
+* The pair is kept in strong inversion to hold this loop's crossover below the
+* pole of the larger Gm3 loads (near 250 kHz).
 XMTO   tail_out  IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=6    L=8   ad=1.74 as=1.74 pd=13.16  ps=13.16
-XMOP   AVSS      control_p tail_out  tail_out sky130_fd_pr__pfet_g5v0d10v5 W=4    L=2   ad=1.16 as=1.16 pd=8.58   ps=8.58
-XMON   AVSS      control_n tail_out  tail_out sky130_fd_pr__pfet_g5v0d10v5 W=4    L=2   ad=1.16 as=1.16 pd=8.58   ps=8.58
-XMOR   load_gate IP_RRL    tail_out  tail_out sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2   ad=2.32 as=2.32 pd=16.58  ps=16.58
+XMOP   AVSS      control_p tail_out  tail_out sky130_fd_pr__pfet_g5v0d10v5 W=1    L=8   ad=0.29 as=0.29 pd=2.58   ps=2.58
+XMON   AVSS      control_n tail_out  tail_out sky130_fd_pr__pfet_g5v0d10v5 W=1    L=8   ad=0.29 as=0.29 pd=2.58   ps=2.58
+XMOR   load_gate IP_RRL    tail_out  tail_out sky130_fd_pr__pfet_g5v0d10v5 W=2    L=8   ad=0.58 as=0.58 pd=4.58   ps=4.58
 
-* Load diode, 0.5 uA, half a load
-* The diode and load gates make a pole near 1 MHz. The control nodes carry
+* Load diode, 0.5 uA, half a load, two units in series as in the loads
+* The diode and load gates make a pole near 250 kHz. The control nodes carry
 * 8 pF each to keep the crossover of this loop well below it.
-XMOD   load_gate load_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=20  ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMOD   load_gate load_gate diode_mid AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=20  ad=1.16 as=1.16 pd=8.58   ps=8.58
+XMOE   diode_mid load_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=20  ad=1.16 as=1.16 pd=8.58   ps=8.58
 XCOP control_p AVSS      sky130_fd_pr__cap_mim_m3_1 W=63.1  L=63.1
 XCON control_n AVSS      sky130_fd_pr__cap_mim_m3_1 W=63.1  L=63.1
 
@@ -184,7 +194,7 @@ XMRCP  control_p EN        control_n AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=2  
 
 * Source-tied n-wells at about 1.6 times the gate area and 0.1 fF/um2, the
 * figure that the extraction of the drawn gm12 wells gave
-CWT3     tail3     AVSS  120f
+CWT3     tail3     AVSS  510f
 CWT4     tail4     AVSS  40f
 
 * Metal3 plates over field at 12.4 aF/um2 and 41 aF/um of edge, on the

@@ -70,11 +70,20 @@ tran 20n 550u 0 50n
 * the one that flows into one summing node and out of the other.
 
 let vdiff = v(xdut.control_p) - v(xdut.control_n)
+let vin = v(xdut.summing_p) - v(xdut.summing_n)
+let v_early = 1e30
+let v_late  = 1e30
+let v_input = 1e30
+let v_swing = 1e30
 meas tran v_early avg vdiff from=118.77u to=143.77u
 meas tran v_late  avg vdiff from=518.77u to=543.77u
-let vin = v(xdut.summing_p) - v(xdut.summing_n)
-meas tran v_input avg vin from=518.77u to=543.77u
-meas tran v_swing pp vdiff from=518.77u to=531.27u
+meas tran v_input avg vin   from=518.77u to=543.77u
+meas tran v_swing pp  vdiff from=518.77u to=531.27u
+if (v_early > 1e29) | (v_late > 1e29) | (v_input > 1e29) | (v_swing > 1e29)
+  echo "error: a drift window was not measured, the run stopped early"
+  quit 1
+end
+
 let drift_v_per_s = (v_late - v_early) / 400u
 let ie_pa = 1e12 * 40p * abs(drift_v_per_s) / 2
 let gm3_offset_uv = 1e6 * v_input
