@@ -69,6 +69,14 @@ tran 20n 550u 0 50n
 * Whole-period averages cancel the chopped triangle on Cint. The current is
 * the one that flows into one summing node and out of the other.
 
+* An avg over a window past the last time point reads 0, so the end of the
+* run is checked first.
+let t_last = time[length(time) - 1]
+if t_last < 549u
+  echo "error: the transient stopped at $&t_last s, before the drift windows"
+  quit 1
+end
+
 let vdiff = v(xdut.control_p) - v(xdut.control_n)
 let vin = v(xdut.summing_p) - v(xdut.summing_n)
 let v_early = 1e30
@@ -80,7 +88,7 @@ meas tran v_late  avg vdiff from=518.77u to=543.77u
 meas tran v_input avg vin   from=518.77u to=543.77u
 meas tran v_swing pp  vdiff from=518.77u to=531.27u
 if (v_early > 1e29) | (v_late > 1e29) | (v_input > 1e29) | (v_swing > 1e29)
-  echo "error: a drift window was not measured, the run stopped early"
+  echo "error: a drift window was not measured"
   quit 1
 end
 
