@@ -22,10 +22,6 @@ XMREFN IP_RRL    IP_RRL    AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2  
 XMBCB  cb1_gate  IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=6    L=8   ad=1.74 as=1.74 pd=13.16  ps=13.16
 XMDCB  cb1_gate  cb1_gate  AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=12  ad=0.12 as=0.12 pd=1.42   ps=1.42
 
-* Fixed sink diode, 1 uA, gm/ID 9 at L 16
-XMBSK  sink_bias IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=6    L=8   ad=1.74 as=1.74 pd=13.16  ps=13.16
-XMDSK  sink_bias sink_bias AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=8    L=16  ad=2.32 as=2.32 pd=16.58  ps=16.58
-
 * -----------------------------------------------------------------------------
 * Sense capacitors and cascode buffer CB1
 * -----------------------------------------------------------------------------
@@ -40,13 +36,11 @@ XCSN OUTN      sense_n   sky130_fd_pr__cap_mim_m3_1 W=63.1  L=63.1
 XMCBP  buffer_p  cb1_gate  sense_p   AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=8   ad=0.58 as=0.58 pd=4.58   ps=4.58
 XMCBN  buffer_n  cb1_gate  sense_n   AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=8   ad=0.58 as=0.58 pd=4.58   ps=4.58
 
-* CB1 sinks, 0.75 uA fixed and 0.25 uA from the input common-mode loop,
-* gm/ID 9 at L 16. The loop trims only a quarter of the sink because its
-* path through Cs and CB1 lags near 140 kHz, where the output loop must lead.
-XMSKP  sense_p   sink_bias AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=6    L=16  ad=1.74 as=1.74 pd=13.16  ps=13.16
-XMSKN  sense_n   sink_bias AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=6    L=16  ad=1.74 as=1.74 pd=13.16  ps=13.16
-XMSTP  sense_p   sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=16  ad=0.58 as=0.58 pd=4.58   ps=4.58
-XMSTN  sense_n   sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=16  ad=0.58 as=0.58 pd=4.58   ps=4.58
+* CB1 sinks, 1 uA each, all of it from the input common-mode loop, gm/ID 9
+* at L 16. The whole sink is trimmed so that the loop can slew the 80 pF of
+* summing-node common mode at 25 mV/us after Cint has dragged it at power-up.
+XMSTP  sense_p   sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=16  ad=1.16 as=1.16 pd=8.58   ps=8.58
+XMSTN  sense_n   sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=16  ad=1.16 as=1.16 pd=8.58   ps=8.58
 
 * CB1 loads, 1 uA mirror units at gm/ID 7, cascodes at gm/ID 11 and L 4
 * A conductance at a buffer node leaks the Gm3 offset into the integrator
@@ -150,12 +144,16 @@ XCON control_n AVSS      sky130_fd_pr__cap_mim_m3_1 W=63.1  L=63.1
 
 * The summing nodes have no DC path of their own, so their common mode is
 * held by trimming the CB1 sinks against the CB1 loads.
-XMTI   tail_in   IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=6    L=8   ad=1.74 as=1.74 pd=13.16  ps=13.16
-XMIP   AVSS      summing_p tail_in   tail_in  sky130_fd_pr__pfet_g5v0d10v5 W=4    L=2   ad=1.16 as=1.16 pd=8.58   ps=8.58
-XMIN   AVSS      summing_n tail_in   tail_in  sky130_fd_pr__pfet_g5v0d10v5 W=4    L=2   ad=1.16 as=1.16 pd=8.58   ps=8.58
-XMIR   sink_gate IP_RRL    tail_in   tail_in  sky130_fd_pr__pfet_g5v0d10v5 W=8    L=2   ad=2.32 as=2.32 pd=16.58  ps=16.58
+* Tail, 2 uA, sense pair in strong inversion, gm/ID 6 at L 8
+* The tail sets the slew current, and the pair's low gm/ID holds the loop's
+* transconductance near that of the former quarter-sink trim, so that the
+* common-mode peaking stays under 0.25 dB.
+XMTI   tail_in   IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=12   L=8   ad=3.48 as=3.48 pd=24.58  ps=24.58
+XMIP   AVSS      summing_p tail_in   tail_in  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=8   ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMIN   AVSS      summing_n tail_in   tail_in  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=8   ad=0.58 as=0.58 pd=4.58   ps=4.58
+XMIR   sink_gate IP_RRL    tail_in   tail_in  sky130_fd_pr__pfet_g5v0d10v5 W=4    L=8   ad=1.16 as=1.16 pd=8.58   ps=8.58
 
-* Trim diode, 0.5 uA, twice a trim sink, gm/ID 9 at L 16
+* Trim diode, 1 uA, one sink
 XMID   sink_gate sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=16  ad=1.16 as=1.16 pd=8.58   ps=8.58
 
 * -----------------------------------------------------------------------------

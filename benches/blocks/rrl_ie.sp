@@ -4,40 +4,36 @@ rrl_ie : integrator input error current of the ripple reduction loop
 * =============================================================================
 
 * -----------------------------------------------------------------------------
-* Parameters
+* Supply, bias and clocks
 * -----------------------------------------------------------------------------
-* CHOP edges fall at t_edge + k T/2, P1 is high at t = 0 so the operating point
-* has CH3 closed, and the loop is enabled in the middle of a P1 phase.
+* CH3 runs from the clock generator, dummy phases and hold gates included,
+* because I_e depends on the P1 and P2 high times and on how P1B and P2B sit
+* against P1 and P2. The loop is enabled once the divider runs.
 
-.param period=25u half={period/2} edge=20n gap=30n t_edge=6.27u
-.param vcm={vdd/2} t_en=50u
-
-* -----------------------------------------------------------------------------
-* Supply, bias and static controls
-* -----------------------------------------------------------------------------
+.param vcm={vdd/2} t_en=50u edge=20n
 
 VDD  AVDD 0 {vdd}
 VREF VBIAS 0 {vdd}
 IIP  VBIAS IP 2u
 IIN  IN 0 2u
 
+VCLK clk_s 0 PULSE(0 {vdd} 2u {edge} {edge} 6.23u 12.5u)
+RCLK clk_s CLK 1k
 VEN  en_s  0 PWL(0 0 {t_en} 0 {t_en+edge} {vdd})
-VENB enb_s 0 PWL(0 {vdd} {t_en} {vdd} {t_en+edge} 0)
-REN  en_s  EN  1k
-RENB enb_s ENB 1k
+VTIE TIE 0 0
 
-* -----------------------------------------------------------------------------
-* Clocks
-* -----------------------------------------------------------------------------
+XCLK AVDD 0 CLK TIE TIE TIE TIE TIE en_s P1 P1B P2 P2B Q1 Q1B Q2 Q2B
++ SEL80 SEL16 T0 T0B T1 T1B T2 T2B T3 T3B EN ENB HOLD HOLDB clkgen
 
-VP1  p1_s  0 PULSE({vdd} 0 {t_edge-gap/2-edge} {edge} {edge} {half+gap} {period})
-VP1B p1b_s 0 PULSE(0 {vdd} {t_edge-gap/2-edge} {edge} {edge} {half+gap} {period})
-VP2  p2_s  0 PULSE(0 {vdd} {t_edge+gap/2} {edge} {edge} {half-gap-2*edge} {period})
-VP2B p2b_s 0 PULSE({vdd} 0 {t_edge+gap/2} {edge} {edge} {half-gap-2*edge} {period})
-RP1  p1_s  P1  1k
-RP1B p1b_s P1B 1k
-RP2  p2_s  P2  1k
-RP2B p2b_s P2B 1k
+* Gate loads of CH1, CH1F and CH2 on the phases
+CP1  P1  0 0.25p
+CP2  P2  0 0.25p
+CP1B P1B 0 0.1p
+CP2B P2B 0 0.1p
+CQ1  Q1  0 0.3p
+CQ2  Q2  0 0.3p
+CQ1B Q1B 0 0.1p
+CQ2B Q2B 0 0.1p
 
 * -----------------------------------------------------------------------------
 * Outputs and fold nodes
@@ -53,10 +49,12 @@ CLN OUTN 0 20p
 VFA FA 0 0.55
 VFB FB 0 0.55
 
-XDUT AVDD 0 OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP IN 0 AVDD rrl
+XDUT AVDD 0 OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP IN HOLD HOLDB rrl
 
-* The drift is a few uV over the window, so the tolerances are tight.
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18
+* The drift is a few uV over the window, so the tolerances are tight. chgtol
+* stays at its default, because at 1e-18 the step control gave up at the
+* clkgen edges on the inner source nodes of the long diodes.
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control
 set num_threads=1
@@ -86,7 +84,7 @@ let v_swing = 1e30
 meas tran v_early avg vdiff from=118.77u to=143.77u
 meas tran v_late  avg vdiff from=518.77u to=543.77u
 meas tran v_input avg vin   from=518.77u to=543.77u
-meas tran v_swing pp  vdiff from=518.77u to=531.27u
+meas tran v_swing pp  vdiff from=518.77u to=543.77u
 if (v_early > 1e29) | (v_late > 1e29) | (v_input > 1e29) | (v_swing > 1e29)
   echo "error: a drift window was not measured"
   quit 1
