@@ -37,10 +37,12 @@ XMCBP  buffer_p  cb1_gate  sense_p   AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2  
 XMCBN  buffer_n  cb1_gate  sense_n   AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=2    L=8   ad=0.58 as=0.58 pd=4.58   ps=4.58
 
 * CB1 sinks, 1 uA each, all of it from the input common-mode loop, gm/ID 9
-* at L 16. The whole sink is trimmed so that the loop can slew the 80 pF of
+* at L 20. The whole sink is trimmed so that the loop can slew the 80 pF of
 * summing-node common mode at 25 mV/us after Cint has dragged it at power-up.
-XMSTP  sense_p   sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=16  ad=1.16 as=1.16 pd=8.58   ps=8.58
-XMSTN  sense_n   sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=16  ad=1.16 as=1.16 pd=8.58   ps=8.58
+* Each sink is 120 um2, because its mismatch against its load reaches the
+* fold nodes through CH3, Gm3 and Gm4 as an offset.
+XMSTP  sense_p   sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=6    L=20  ad=1.74 as=1.74 pd=13.16  ps=13.16
+XMSTN  sense_n   sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=6    L=20  ad=1.74 as=1.74 pd=13.16  ps=13.16
 
 * CB1 loads, 1 uA mirror units at gm/ID 7, cascodes at gm/ID 11 and L 4
 * A conductance at a buffer node leaks the Gm3 offset into the integrator
@@ -144,17 +146,17 @@ XCON control_n AVSS      sky130_fd_pr__cap_mim_m3_1 W=63.1  L=63.1
 
 * The summing nodes have no DC path of their own, so their common mode is
 * held by trimming the CB1 sinks against the CB1 loads.
-* Tail, 2 uA, sense pair in strong inversion, gm/ID 6 at L 8
-* The tail sets the slew current, and the pair's low gm/ID holds the loop's
-* transconductance near that of the former quarter-sink trim, so that the
-* common-mode peaking stays under 0.25 dB.
+* Tail, 2 uA, pair in strong inversion, gm/ID 4 at L 8
+* The tail sets the slew current. The pair's low gm/ID keeps the loop slow
+* enough against the pole of the sink gates, and the tail still has about
+* 0.3 V of VSD at ss_cold.
 XMTI   tail_in   IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=12   L=8   ad=3.48 as=3.48 pd=24.58  ps=24.58
-XMIP   AVSS      summing_p tail_in   tail_in  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=8   ad=0.58 as=0.58 pd=4.58   ps=4.58
-XMIN   AVSS      summing_n tail_in   tail_in  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=8   ad=0.58 as=0.58 pd=4.58   ps=4.58
-XMIR   sink_gate IP_RRL    tail_in   tail_in  sky130_fd_pr__pfet_g5v0d10v5 W=4    L=8   ad=1.16 as=1.16 pd=8.58   ps=8.58
+XMIP   AVSS      summing_p tail_in   tail_in  sky130_fd_pr__pfet_g5v0d10v5 W=1    L=8   ad=0.29 as=0.29 pd=2.58   ps=2.58
+XMIN   AVSS      summing_n tail_in   tail_in  sky130_fd_pr__pfet_g5v0d10v5 W=1    L=8   ad=0.29 as=0.29 pd=2.58   ps=2.58
+XMIR   sink_gate IP_RRL    tail_in   tail_in  sky130_fd_pr__pfet_g5v0d10v5 W=2    L=8   ad=0.58 as=0.58 pd=4.58   ps=4.58
 
 * Trim diode, 1 uA, one sink
-XMID   sink_gate sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=16  ad=1.16 as=1.16 pd=8.58   ps=8.58
+XMID   sink_gate sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=6    L=20  ad=1.74 as=1.74 pd=13.16  ps=13.16
 
 * -----------------------------------------------------------------------------
 * Gm4 into the fold nodes

@@ -59,10 +59,10 @@ XDUT AVDD 0 OUTP OUTN FA FB P1 P1B P2 P2B EN ENB IP IN HOLD HOLDB rrl
 .control
 set num_threads=1
 save v(xdut.control_p) v(xdut.control_n) v(xdut.summing_p) v(xdut.summing_n)
-tran 20n 550u 0 50n
+tran 20n 350u 0 50n
 
 * -----------------------------------------------------------------------------
-* Drift over 400 us
+* Drift over 200 us
 * -----------------------------------------------------------------------------
 * Whole-period averages cancel the chopped triangle on Cint. The current is
 * the one that flows into one summing node and out of the other.
@@ -70,7 +70,7 @@ tran 20n 550u 0 50n
 * An avg over a window past the last time point reads 0, so the end of the
 * run is checked first.
 let t_last = time[length(time) - 1]
-if t_last < 549u
+if t_last < 349u
   echo "error: the transient stopped at $&t_last s, before the drift windows"
   quit 1
 end
@@ -82,15 +82,15 @@ let v_late  = 1e30
 let v_input = 1e30
 let v_swing = 1e30
 meas tran v_early avg vdiff from=118.77u to=143.77u
-meas tran v_late  avg vdiff from=518.77u to=543.77u
-meas tran v_input avg vin   from=518.77u to=543.77u
-meas tran v_swing pp  vdiff from=518.77u to=543.77u
+meas tran v_late  avg vdiff from=318.77u to=343.77u
+meas tran v_input avg vin   from=318.77u to=343.77u
+meas tran v_swing pp  vdiff from=318.77u to=343.77u
 if (v_early > 1e29) | (v_late > 1e29) | (v_input > 1e29) | (v_swing > 1e29)
   echo "error: a drift window was not measured"
   quit 1
 end
 
-let drift_v_per_s = (v_late - v_early) / 400u
+let drift_v_per_s = (v_late - v_early) / 200u
 let ie_pa = 1e12 * 40p * abs(drift_v_per_s) / 2
 let gm3_offset_uv = 1e6 * v_input
 let buffer_dm_na  = 1e9 * 40p * v_swing / (2 * 12.5u)

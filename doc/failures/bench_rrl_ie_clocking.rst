@@ -35,10 +35,10 @@ No.    Options                       Result
 =====  ============================  ====================================
 
 chgtol is the floor of the charge error that the step control accepts on
-every capacitance. At 1e-18 C it is far below the charge that the fast
-clkgen edges move through the small capacitances of those inner nodes, so
-the step was cut down to its minimum. The ideal pulses have 20 ns edges
-behind 1 kohm, which is why the ideal-clock bench ran.
+every capacitance. The likely reading is that 1e-18 C lies below what the
+fast clkgen edges leave as error on the small capacitances of those inner
+nodes, so the step was cut down to its minimum. The ideal pulses, with
+20 ns edges behind 1 kohm, never stopped a run at 1e-18.
 
 The default chgtol changes I_e by very little. The ideal-clock bench at
 chgtol 1e-14 gave 2.522 and 2.152 pA on tt samples 1 and 8, against 2.513
@@ -51,7 +51,14 @@ within 0.6%.
 rrl_ie now runs clkgen with its CLK at 80 kHz through 1 kohm, its RRL_EN
 through the watchdog and its HOLD into rrl, at reltol 1e-6, abstol 1e-15,
 vntol 1e-9 and the default chgtol. clkgen is listed in the rrl configuration
-so that its mismatch is drawn as well. Each sample takes about 5.8 CPU
-minutes at tt, against 7 CPU seconds with ideal pulses, which adds about
-170 CPU minutes to a whole run of the rrl configuration over three corners
-of ten samples.
+so that its mismatch is drawn as well. The drift is read over 200 us (118.77
+to 343.77 us) instead of 400 us, because each sample takes about 3.5 CPU
+minutes at tt even so, against 7 CPU seconds with ideal pulses over 550 us.
+Two tt samples gave 3.32 and 2.22 pA over 400 us with the first whole-sink
+common-mode loop, and 3.18 and 2.20 pA over 200 us with the loop as built,
+which differs only in its common-mode devices. A whole run of the rrl
+configuration (three corners of ten samples) takes about 100 CPU minutes
+more than with ideal pulses.
+
+The figures of the clocked bench are in the note on the integrator error
+current (Integrator error current above its 5 pA budget, section 3).

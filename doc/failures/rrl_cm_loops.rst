@@ -23,9 +23,9 @@ and the full-sink loop, 1 dB with 4 pF and the trimmed sink, and is now 0 dB
 at tt and ss_cold and 0.05 dB at ff_hot.
 
 The input loop later took the whole of each sink again, from a 2 uA tail and
-a strong-inversion pair that holds the transconductance near that of the
-quarter-sink loop, so that the summing nodes settle after power-up (Gm3
+a pair at gm/ID 4, so that the summing nodes settle after power-up (Gm3
 input common mode slow after power-up, section 4). The peaking is then 0 dB
-at tt and ss_cold and 0.19 dB at ff_hot.
+at tt, ss_cold and ff_hot. With the same sinks and a pair at gm/ID 6 it was
+0.35 dB at ff_hot.
 
 The figures are from the block's own bench runs on the schematic; no layout or model of the block existed.

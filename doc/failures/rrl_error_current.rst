@@ -57,18 +57,24 @@ ten samples) with the 400 um2 pair and single W 4 L 20 loads, and from the
 ----------
 
 Each row is ``signoff sim signoff/rrl.toml rrl_ie --corner C -j 2`` on ten
-samples, schematic. The draw changes whenever a device is added to or
-removed from rrl, so rows 2 and 3 are different samples.
+samples, schematic. Rows 0 to 4 ran the bench with ideal clock pulses and
+the drift over 400 us, and row 5 the bench clocked by clkgen with the drift
+over 200 us (rrl_ie stopped when clocked by clkgen, section 3). The draw
+changes whenever a device is added to or removed from the netlist, so rows
+1, 2 and 5 hold different samples.
 
 =====  ===============================================  ========  ========  ========  ==============
 No.    Change                                           tt        ss_cold   ff_hot    C_eff at tt
 =====  ===============================================  ========  ========  ========  ==============
-0      cells of 20ca400 (W 50 L 8 pair, W 2 gates)      7.20 pA                       51.5 fF
+0      cells of 20ca400 (W 50 L 8 pair, W 2 gates)      7.20 pA   not run   not run   51.5 fF
 1      pair W 100 L 16, loads two W 8 L 20 in series,   3.24 pA   2.62 pA   4.88 pA   44.2 fF
        minimum hold gates (6797648)
-2      1 plus the whole-sink input common-mode loop     2.51 pA   2.02 pA   3.67 pA   44.2 fF
-3      2 plus CB1 at W 8                                2.06 pA   1.71 pA   2.79 pA   33.7 fF
-4      2 plus CB1 at W 4                                not run   not run   not run   not run
+2      1 with a whole-sink input common-mode loop       2.51 pA   2.02 pA   3.67 pA   44.2 fF
+       (sinks W 4 L 16)
+3      2 with CB1 at W 8                                2.06 pA   1.71 pA   2.79 pA   33.7 fF
+4      2 with CB1 at W 4                                not run   not run   not run   not run
+5      1 with the whole-sink loop as built (sinks       3.18 pA   2.12 pA   4.49 pA   39.5 fF
+       W 6 L 20), clocked by clkgen
 =====  ===============================================  ========  ========  ========  ==============
 
 Attempt 3 lowers the effective capacitance to 33.7, 27.6 and 51.6 fF at tt,
@@ -81,12 +87,16 @@ W 2. Both were dropped.
 -----
 
 The larger Gm3 pair and loads halve the offset (σ 0.53 mV over the ten
-samples), and the minimum-width hold gates take 7 fF off the path nodes.
-The design as built (attempt 2) gives at most 2.51 pA at tt, 2.02 pA at
-ss_cold and 3.67 pA at ff_hot over ten samples. The margin is smallest at
-ff_hot, where 5.4 pA per mV leaves room for a Gm3 offset of 0.92 mV, about
-1.7 σ of the offsets seen. A cascoded CB1, which takes Cs over the gain out
-of the path capacitance without loading the buffer node, was not tried.
+samples of attempt 1), and the minimum-width hold gates take 7 fF off the
+path nodes. Clocked by clkgen (attempt 5), I_e is at most 3.18 pA at tt,
+2.12 pA at ss_cold and 4.49 pA at ff_hot over ten samples. It follows the
+Gm3 offset at -3.16 pA per mV at tt (39.5 fF) and -4.88 pA per mV at
+ff_hot (61.1 fF). At ss_cold the clocked bench gives only -0.85 pA per mV,
+against -2.79 pA per mV with ideal pulses, with residues up to 1.3 pA, and
+that difference is not explained yet. The margin is smallest at ff_hot,
+where the 4.49 pA of sample 1 comes from a Gm3 offset of 0.80 mV. A
+cascoded CB1, which would take Cs over the gain out of the path capacitance
+without loading the buffer node, was not tried.
 
 5 Earlier failure
 -----------------

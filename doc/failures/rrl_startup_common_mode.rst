@@ -46,43 +46,56 @@ raised them at about 4 mV/us, to 0.33 V at the end of the ramp and 0.92 V
 3 Attempts
 ----------
 
-One change was made and run. Each figure is the worse ramp of the startup
-bench, nominal sample, gm12 extracted, the other blocks schematic.
+Each startup figure is the worse ramp of the startup bench, nominal sample,
+gm12 extracted, the other blocks schematic. The peaking is that of the
+rrl_cm bench at ff_hot, the worst corner of the common-mode loops.
 
-=====  ======================================  ========  ========  ========
-No.    Change                                  tt        ss_cold   ff_hot
-=====  ======================================  ========  ========  ========
-0      quarter-sink trim, 1 uA tail (6797648)  84.8 us   no value  not run
-1      whole-sink trim, 2 uA tail, pair W 2    56.6 us   66.8 us   46.3 us
-       L 8 and reference W 4 L 8
-=====  ======================================  ========  ========  ========
+=====  ==========================================  ========  ========  ========  ========
+No.    Change                                      tt        ss_cold   ff_hot    Peaking
+=====  ==========================================  ========  ========  ========  ========
+0      quarter-sink trim, 1 uA tail (6797648)      84.8 us   no value  not run   not run
+1      whole-sink trim, 2 uA tail, sinks W 4       56.6 us   66.8 us   46.3 us   0.19 dB
+       L 16, pair W 2 L 8, reference W 4 L 8
+2      1 with sinks W 6 L 20                       not run   not run   not run   0.35 dB
+3      2 with pair W 1 L 8, reference W 2 L 8      73.9 us   84.1 us   62.1 us   0 dB
+=====  ==========================================  ========  ========  ========  ========
+
+Attempt 1 met the row, but its 64 um2 sinks carry about 1.3 times the
+current mismatch of the former 0.75 uA (96 um2) and 0.25 uA (32 um2) sinks,
+estimated from the kit's 8.2 mV um for the NMOS threshold, while 120 um2
+sinks carry about the same as before. That mismatch leaves each buffer node
+as DC and becomes an offset through CH3, Gm3 and Gm4 (Offset that the RRL
+adds through CH2, section 2).
+Sinks of 120 um2 (attempt 2) put a slower pole on the sink gates and raised
+the peaking over the 0.25 dB row, and a pair in stronger inversion
+(attempt 3) took it back to 0 dB at every corner.
 
 4 Fix
 -----
 
-The input loop now trims the whole of each CB1 sink from a 2 uA tail, so it
-can move 1 uA per side and slews the 80 pF at up to 25 mV/us. Its pair runs
-at gm/ID 6 (W 2 L 8, reference W 4 L 8), which holds its transconductance
-near that of the quarter-sink loop, and the fixed sinks and their bias
-diode are gone, so the cell's current stays at 12.0 uA at tt. After the
-1 us ramp at ss_cold the input common mode now settles with a time constant
-of 29 to 34 us (25 mV at 60 us, 14 mV at 80 us, 7.5 mV at 100 us), against
-42 us before. With the
-input common mode held, the control nodes no longer run up during the 1 ms
-ramp at ss_cold (at most 1.17 V) and every common mode has settled when the
-ramp ends.
+The input loop now trims the whole of each CB1 sink (W 6 L 20) from a 2 uA
+tail, so it can move 1 uA per side and slews the 80 pF at up to 25 mV/us.
+The fixed sinks and their bias diode are gone, so the cell's current is
+unchanged. The pair (W 1 L 8, reference W 2 L 8) runs at gm/ID 4, which
+leaves the tail about 0.3 V of VSD at ss_cold (gm/ID tables). With the input
+common mode held, Cint no longer drags the summing nodes down during the
+1 ms ramp at ss_cold, and the control nodes stay below 1.21 V. Below about
+2.9 V the input loop's own tail runs short of headroom, so the summing nodes
+rise to 1.45 V at 894 us and settle 39 us after the ramp. The small-signal
+time constant after the 1 us ramp at ss_cold is still 34 to
+40 us (37 mV at 60 us, 22.5 mV at 80 us, 13.2 mV at 100 us), so the row
+is met mainly by the slew and by the missing drag.
 
-The rows of the startup bench now read as follows (1 us ramp, the 1 ms ramp
-gives 0 us at every corner).
+The rows of the startup bench now read as follows, each the worse ramp.
 
 =======  ==========  ==========  ==========  ==========
 Corner   Bias        Output CM   Gm3 output  Gm3 input
 =======  ==========  ==========  ==========  ==========
-tt       1.63 us     26.2 us     57.9 us     56.6 us
-ss_cold  2.12 us     35.9 us     67.8 us     66.8 us
-ff_hot   1.39 us     15.8 us     47.5 us     46.3 us
+tt       1.65 us     26.3 us     61.1 us     73.9 us
+ss_cold  2.14 us     35.9 us     69.3 us     84.1 us
+ff_hot   1.38 us     15.8 us     51.1 us     62.1 us
 =======  ==========  ==========  ==========  ==========
 
-The rrl_cm bench gives 0 dB of common-mode peaking at tt and ss_cold and
-0.19 dB at ff_hot, against 0.25 dB. The figures are from the block's
-schematic; no layout of rrl exists.
+The rrl_cm bench gives 0 dB of common-mode peaking at tt, ss_cold and
+ff_hot, against 0.25 dB. The figures are from the block's schematic; no
+layout of rrl exists.
