@@ -97,5 +97,7 @@ ff_hot   1.38 us     15.8 us     51.1 us     62.1 us
 =======  ==========  ==========  ==========  ==========
 
 The rrl_cm bench gives 0 dB of common-mode peaking at tt, ss_cold and
-ff_hot, against 0.25 dB. The figures are from the block's schematic; no
+ff_hot, against 0.25 dB. The differential loop is unchanged, and the
+rrl_loop bench of the whole amplifier (nominal sample, worse range) gives a
+phase margin of 84.9, 84.1 and 85.4 degrees at tt, ss_cold and ff_hot. The figures are from the block's schematic; no
 layout of rrl exists.
