@@ -93,7 +93,7 @@ XM8 n7 AVDD B  AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=
 .ends clkgen_leak
 
 * RUN is high while CHOP has edges. HOLD is high from any RANGE edge for
-* about 14 CHOP periods.
+* about 12.5 CHOP periods.
 .subckt clkgen_guard AVDD AVSS P1 P1B P2 RANGE RUN RUNB HOLD HOLDB
 
 * Watchdog. The dead time of P1 and P2 at every CHOP edge charges 2 pF to
@@ -126,14 +126,16 @@ XX3  rdel  xa    xc   AVDD AVSS clkgen_nand2
 XX4  xb    xc    edge AVDD AVSS clkgen_nand2
 XXI  edge  edgen AVDD AVSS clkgen_inv wn=1 wp=2
 
-* Range hold. A RANGE edge charges 0.65 pF to AVDD, and a 40 fF capacitor,
-* filled from it during P1 and emptied during P2, takes about 5.5% of its
+* Range hold. A RANGE edge charges 0.56 pF to AVDD, and a 40 fF capacitor,
+* filled from it during P1 and emptied during P2, takes about 6.6% of its
 * charge in every CHOP period. The count of periods rests on a capacitor
-* ratio and the trip point of the restoring stage, not on a current. The
-* hold must end well before the RRL is needed again, 0.5 ms after the edge.
+* ratio and the trip point of the restoring stage, not on a current. The trip
+* falls after 12 to 13 shares, so the hold lasts at least 0.3 ms whatever the
+* phase of the RANGE edge, and ends about 0.2 ms before the RRL is needed
+* again.
 * charge switch
 XMHC timer edgen AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCH  timer AVSS sky130_fd_pr__cap_mim_m3_1 W=18 L=18
+XCH  timer AVSS sky130_fd_pr__cap_mim_m3_1 W=16.6 L=16.6
 * share switches, minimum size
 XMSN timer P1  share AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSP timer P1B share AVDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -155,15 +155,11 @@ XMID   sink_gate sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4  
 * Tail, 2 uA, half of it lands in each fold node
 XMT4   tail4     IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=12   L=8   ad=3.48 as=3.48 pd=24.58  ps=24.58
 
-* Degeneration, about 40 kohm per side for about 8 uS. In the whole amplifier
-* the main loop gain at fch takes about a quarter of the plant gain, so 6.3 uS
-* crossed over near 1.5 kHz at tt instead of the planned 2 kHz.
-XR4P tail4 source4_p AVSS sky130_fd_pr__res_high_po W=0.35 L=39
-XR4N tail4 source4_n AVSS sky130_fd_pr__res_high_po W=0.35 L=39
-
-* Pair in the tail well, gm/ID 16 at L 4, 0.03 uA/um
-XM4P   FB        control_p source4_p tail4    sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
-XM4N   FA        control_n source4_n tail4    sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
+* Pair in the tail well, gm/ID 16 at L 4, 0.03 uA/um, 16 uS per side at tt
+* and 18 uS at ss_cold. The pair is not degenerated, so that the RRL settles
+* within 0.2 ms after a range hold (crossover near 2.5 kHz at tt).
+XM4P   FB        control_p tail4     tail4    sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
+XM4N   FA        control_n tail4     tail4    sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
 
 * -----------------------------------------------------------------------------
 * Reset while the loop is off

@@ -104,6 +104,23 @@ def test_func_exact_gain(tmp_path, capsys):
     assert found["ripple_after_range_uv"] == pytest.approx(1000.0, rel=1e-3)
 
 
+@pytest.mark.parametrize("held, after", [(300e-6, 5e-6), (5e-6, 300e-6)])
+def test_func_ripple_in_and_after_the_hold(tmp_path, capsys, held, after):
+    func_folder(tmp_path)
+    data = post.measure.read_vectors(tmp_path / "func.txt")
+    t = data["time"]
+    amplitude = np.where((t >= 0.8e-3) & (t < 1.2e-3), held, after)
+    ripple = amplitude * np.sin(2 * np.pi * post.FCH * t)
+    data["v(outp)"] = data["v(outp)"] + ripple / 2
+    data["v(outn)"] = data["v(outn)"] - ripple / 2
+    del data[post.CHOPPER]
+    write_vectors(tmp_path / "func.txt", data)
+    post.func(tmp_path)
+    found = figures(capsys)
+    assert found["ripple_in_hold_uv"] == pytest.approx(held * 1e6, rel=1e-3)
+    assert found["ripple_after_range_uv"] == pytest.approx(after * 1e6, rel=1e-3)
+
+
 @pytest.mark.parametrize("gains, expected", [((81.0, 16.0), 1.25), ((80.0, 15.6), 2.5)])
 def test_func_reports_the_worse_range(tmp_path, capsys, gains, expected):
     post.func(func_folder(tmp_path, *gains))

@@ -103,6 +103,12 @@ def emit(name, value, digits=6):
 # Benches
 # -----------------------------------------------------------------------------
 
+# The ripple that the range hold leaves is read over two periods from 0.2 ms
+# after the change, once the output step has settled and before the shortest
+# hold ends.
+HOLD_WINDOW = 0.2e-3
+
+
 def func(folder):
     """Settled full-scale error in both ranges, and the ripple after the range change."""
     params = deck_params(folder / "run.sp")
@@ -132,6 +138,8 @@ def func(folder):
     emit("fold_cas_margin_v", measure.worst(margins, "min"))
 
     (change,) = need(params, "t_range")
+    held, _ = measure.tone(t, v, FCH, change + HOLD_WINDOW, change + HOLD_WINDOW + 2 * PERIOD)
+    emit("ripple_in_hold_uv", held * 1e6)
     start = change + 0.5e-3
     amplitude, _ = measure.tone(t, v, FCH, start, start + 4 * PERIOD)
     emit("ripple_after_range_uv", amplitude * 1e6)
