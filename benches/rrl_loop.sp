@@ -40,10 +40,18 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save @m.xh.xdut.xcore.xrrl.xm4n.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xh.xdut.xcore.xrrl.xm4p.msky130_fd_pr__pfet_g5v0d10v5[id] v(xh.xdut.xcore.p1)
++ @m.xh.xdut.xcore.xrrl.xm4p.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xh.xdut.xcore.xrrl.xm4sn.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xh.xdut.xcore.xrrl.xm4sp.msky130_fd_pr__pfet_g5v0d10v5[id] v(xh.xdut.xcore.p1)
 tran 20n 2.6m 0 50n
-let into_fa = @m.xh.xdut.xcore.xrrl.xm4n.msky130_fd_pr__pfet_g5v0d10v5[id]
-let into_fb = @m.xh.xdut.xcore.xrrl.xm4p.msky130_fd_pr__pfet_g5v0d10v5[id]
+
+* Gm4 is two pairs, one on each plate of Cint
+let fa_control = @m.xh.xdut.xcore.xrrl.xm4n.msky130_fd_pr__pfet_g5v0d10v5[id]
+let fb_control = @m.xh.xdut.xcore.xrrl.xm4p.msky130_fd_pr__pfet_g5v0d10v5[id]
+let fa_summing = @m.xh.xdut.xcore.xrrl.xm4sn.msky130_fd_pr__pfet_g5v0d10v5[id]
+let fb_summing = @m.xh.xdut.xcore.xrrl.xm4sp.msky130_fd_pr__pfet_g5v0d10v5[id]
+let into_fa = fa_control + fa_summing
+let into_fb = fb_control + fb_summing
 let i_gm4 = (into_fa - into_fb) / 2
 wrdata rrl_loop.txt i_gm4 v(xh.xdut.xcore.p1)
 .endc
