@@ -158,22 +158,28 @@ XMID   sink_gate sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4  
 * input offset of gm4 times the step over Gm1 (130 uV on one tt sample).
 * Two pairs, one on each plate, with equal tails and sizes for equal gm.
 
-* Tails, 1 uA each, so the fold nodes still take 1 uA each in all
-XMT4   tail4     IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=6    L=8   ad=1.74 as=1.74 pd=13.16  ps=13.16
-XMT4S  tail4s    IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=6    L=8   ad=1.74 as=1.74 pd=13.16  ps=13.16
+* Tails, 2 uA each, for 16 uS a pair, so that the RRL settles from a
+* full-scale step before a range hold
+XMT4   tail4     IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=12   L=8   ad=3.48 as=3.48 pd=24.58  ps=24.58
+XMT4S  tail4s    IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=12   L=8   ad=3.48 as=3.48 pd=24.58  ps=24.58
 
-* Control pair, gm/ID 19 at L 4, 0.01 uA/um, about 9 uS per side at tt
-XM4P   FB        control_p tail4     tail4    sky130_fd_pr__pfet_g5v0d10v5 W=48   L=4   ad=13.92 as=13.92 pd=96.58 ps=96.58
-XM4N   FA        control_n tail4     tail4    sky130_fd_pr__pfet_g5v0d10v5 W=48   L=4   ad=13.92 as=13.92 pd=96.58 ps=96.58
+* Sinks, 1 uA at each fold node, gm/ID 5 at L 16. They take back the second
+* tail, so the fold nodes still receive 1 uA each from Gm4.
+XMS4A  FA        IP_RRL    AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=16  ad=1.16 as=1.16 pd=8.58   ps=8.58
+XMS4B  FB        IP_RRL    AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=16  ad=1.16 as=1.16 pd=8.58   ps=8.58
+
+* Control pair, gm/ID 16 at L 4, 0.03 uA/um, 16 uS per side at tt
+XM4P   FB        control_p tail4     tail4    sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
+XM4N   FA        control_n tail4     tail4    sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
 
 * Summing pair, the same devices. The differential voltage across Cint is
 * (control_p - control_n) + (summing_p - summing_n), so summing_p drives FB
 * as control_p does.
-XM4SP  FB        summing_p tail4s    tail4s   sky130_fd_pr__pfet_g5v0d10v5 W=48   L=4   ad=13.92 as=13.92 pd=96.58 ps=96.58
-XM4SN  FA        summing_n tail4s    tail4s   sky130_fd_pr__pfet_g5v0d10v5 W=48   L=4   ad=13.92 as=13.92 pd=96.58 ps=96.58
+XM4SP  FB        summing_p tail4s    tail4s   sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
+XM4SN  FA        summing_n tail4s    tail4s   sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
 
 * well of the summing pair, as CWT4
-CWT4S  tail4s    AVSS      61f
+CWT4S  tail4s    AVSS      40f
 
 * -----------------------------------------------------------------------------
 * Reset while the loop is off
@@ -195,7 +201,7 @@ XMRCP  control_p EN        control_n AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=2  
 * Source-tied n-wells at about 1.6 times the gate area and 0.1 fF/um2, the
 * figure that the extraction of the drawn gm12 wells gave
 CWT3     tail3     AVSS  120f
-CWT4     tail4     AVSS  61f
+CWT4     tail4     AVSS  40f
 
 * Metal3 plates over field at 12.4 aF/um2 and 41 aF/um of edge, on the
 * second terminal of Cs and Cint. Those of XCOP and XCON lie on AVSS.
