@@ -38,10 +38,11 @@ Cells                                           Hold     ss_cold   tt        ff_
 6a519bd, Gm4 one pair, 40k degeneration         0.37 ms  46.8 uV   14.6 uV   3.5 uV      not kept
 170f8ec, Gm4 one pair, 16 uS a side             0.32 ms  0.44 uV   not run   not run     7.8 uV
 ac796a2, Gm4 two pairs, 9.3 uS a side           0.32 ms  31.2 uV   6.8 uV    1.40 uV     355.6 uV
-14d9675, Gm4 two pairs, 16 uS a side            0.32 ms  FSS       not run   not run     FSSH
+14d9675, Gm4 two pairs, 16 uS a side            0.32 ms  0.38 uV   0.68 uV   not run     17.1 uV
 ==============================================  =======  ========  ========  ==========  ========
 
-The ac796a2 runs give 150.0 uV inside the hold at tt and 39.8 uV at ff_hot.
+The ac796a2 runs give 150.0 uV inside the hold at tt and 39.8 uV at ff_hot,
+the 14d9675 run 2.1 uV at tt.
 
 3 Mechanism
 -----------
@@ -106,4 +107,7 @@ same Cint. Attempt 4 doubles the Gm4 current, and its sinks hand the extra
 1 uA back before it reaches the fold nodes, so the fold cascodes keep their
 current. It is in the cell (commit 14d9675). The rrl_gain bench at tt gives
 it 16.1 uS a side and a 5.08 kHz chain crossover, and the noise bench at tt
-18.70 nV/rtHz (18.22 on ac796a2), both on the schematic.
+18.70 nV/rtHz (18.22 on ac796a2), both on the schematic. The rrl_loop bench
+at ss_cold gives 87.4 degrees of phase margin at 2.86 kHz (87.3 degrees at
+1.65 kHz on ac796a2). The func bench on 14d9675 was run at ss_cold and tt,
+not at ff_hot, so the row stays listed until that run is made.
