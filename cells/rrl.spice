@@ -162,18 +162,34 @@ XMID   sink_gate sink_gate AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=6  
 * Gm4 into the fold nodes
 * -----------------------------------------------------------------------------
 
-* Tail, 2 uA, half of it lands in each fold node
+* Gm4 reads the voltage across Cint, control minus summing node, so that the
+* step that finite gm3 puts on both plates at every CH3 edge cancels. Alone on
+* the control nodes it came out in phase with CH2 and was demodulated into an
+* input offset of gm4 times the step over Gm1 (130 uV on one tt sample).
+* Two pairs, one on each plate, with equal tails and sizes for equal gm.
+
+* Tails, 2 uA each, for 16 uS a pair, so that the RRL settles from a
+* full-scale step before a range hold
 XMT4   tail4     IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=12   L=8   ad=3.48 as=3.48 pd=24.58  ps=24.58
+XMT4S  tail4s    IN_RRL    AVDD      AVDD     sky130_fd_pr__pfet_g5v0d10v5 W=12   L=8   ad=3.48 as=3.48 pd=24.58  ps=24.58
 
-* Degeneration, about 40 kohm per side for about 8 uS. In the whole amplifier
-* the main loop gain at fch takes about a quarter of the plant gain, so 6.3 uS
-* crossed over near 1.5 kHz at tt instead of the planned 2 kHz.
-XR4P tail4 source4_p AVSS sky130_fd_pr__res_high_po W=0.35 L=39
-XR4N tail4 source4_n AVSS sky130_fd_pr__res_high_po W=0.35 L=39
+* Sinks, 1 uA at each fold node, gm/ID 5 at L 16. They take back the second
+* tail, so the fold nodes still receive 1 uA each from Gm4.
+XMS4A  FA        IP_RRL    AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=16  ad=1.16 as=1.16 pd=8.58   ps=8.58
+XMS4B  FB        IP_RRL    AVSS      AVSS     sky130_fd_pr__nfet_g5v0d10v5 W=4    L=16  ad=1.16 as=1.16 pd=8.58   ps=8.58
 
-* Pair in the tail well, gm/ID 16 at L 4, 0.03 uA/um
-XM4P   FB        control_p source4_p tail4    sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
-XM4N   FA        control_n source4_n tail4    sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
+* Control pair, gm/ID 16 at L 4, 0.03 uA/um, 16 uS per side at tt
+XM4P   FB        control_p tail4     tail4    sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
+XM4N   FA        control_n tail4     tail4    sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
+
+* Summing pair, the same devices. The differential voltage across Cint is
+* (control_p - control_n) + (summing_p - summing_n), so summing_p drives FB
+* as control_p does.
+XM4SP  FB        summing_p tail4s    tail4s   sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
+XM4SN  FA        summing_n tail4s    tail4s   sky130_fd_pr__pfet_g5v0d10v5 W=32   L=4   ad=9.28 as=9.28 pd=64.58  ps=64.58
+
+* well of the summing pair, as CWT4
+CWT4S  tail4s    AVSS      40f
 
 * -----------------------------------------------------------------------------
 * Reset while the loop is off
