@@ -10,10 +10,11 @@
 * Timeline
 * -----------------------------------------------------------------------------
 * The RRL runs from power-up in range 80, and its window opens 0.6 ms after
-* enable, six RRL time constants at the slowest corner (crossover near 1.6 kHz
-* at ss_cold). Disabling the RRL
-* clears its integrator, so the RRL-off windows follow it after the main loop
-* has settled, and range 16 is then measured off and on in the same way.
+* enable. Disabling the RRL clears its integrator, so the RRL-off windows
+* follow it after the main loop has settled, and range 16 is then measured
+* off and on in the same way. The range hold keeps the gain-16 RRL from its
+* integrator until about 1.1 ms, which leaves 0.4 ms before its window ends,
+* seven RRL time constants at ss_cold (crossover near 2.9 kHz).
 
 .param t_window=25u
 .param t_on80=0.675m t_off80=0.775m t_range=0.775m t_off16=0.875m t_on16=1.5m
@@ -32,9 +33,10 @@ VT2   T2_S 0 0
 VT1   T1_S 0 0
 VT0   T0_S 0 0
 
-* The default reltol serves here: on two mismatch samples at tt, reltol 1e-3
-* and 1e-4 agree within 1% in RRL-on ripple and within 0.1 uV in offset, and
-* one run at 1e-5 does not finish within 30 minutes.
+* At the default reltol the RRL-on ripple of the smallest-offset sample is
+* 1.3 uV away from a run at reltol 1e-5, and at 1e-4 every figure is within
+* 0.12 uV of it.
+.options reltol=1e-4
 .control
 set num_threads=1
 set wr_vecnames
