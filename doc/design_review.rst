@@ -149,14 +149,22 @@ marked *not built* has no fix in the circuit yet and stands in
        dummies: the Q1/Q2 overlap ties CSP to CSN across the cascode VGS
        mismatch, and CH2P hands each PMOS load to the other branch, which
        steps the cascode sources by the load mismatch over the cascode gm.
+       The offset with the RRL on was found to come from the RRL instead:
+       finite gm3 steps both plates of Cint at every CH3 edge, and CH2
+       demodulates the Gm4 current of that step.
      - high
      - *partly built*: cascodes, loads and CH2 switches at four times the
-       area or length, which halves the step (190 to 730 uV on ten tt
-       samples). The remaining step and the offset with the RRL on stay
-       open after three recorded attempts. Blanking by fold-node shorts is
-       not built, because it ties CSP and CSN for the whole window.
+       area or length, and each Miller capacitor split between the NMOS
+       and PMOS cascode sources in the ratio of their gm, which brings the
+       step to 23 to 237 uV on ten tt samples (ripple runs of 9dd31a6).
+       Gm4 reads the voltage across Cint with a pair on each plate, which
+       brings the RRL-on offset within 50 uV on every tt sample. The
+       remaining step stays open after four recorded attempts. Blanking
+       by fold-node shorts is not built, because it ties CSP and CSN for
+       the whole window.
      - the core_edge rows of ``signoff/core.toml``, rows ``offset_rrl_on``
-       and ``ripple_reduction``, ``doc/failures/core_edge_step.rst``
+       and ``ripple_reduction``, ``doc/failures/core_edge_step.rst``,
+       ``doc/failures/rrl_offset_demodulation.rst``
    * - R11
      - Blanking by a long CH2N/CH2P overlap adds an offset after the
        demodulator.
@@ -190,11 +198,13 @@ marked *not built* has no fix in the circuit yet and stands in
      - CLK stays at 2 fch with the divider. Each complement phase now comes
        through two stages from the same node, within 0.06 ns of its phase,
        and the P1 and P2 high times differ by at most 0.045 ns with CLK at
-       40% and 60% duty. *not built*: rrl_ie clocked by clkgen, which stops
-       with a time step too small at reltol 1e-6.
+       40% and 60% duty. rrl_ie is clocked by clkgen and reads 3.18,
+       2.12 and 4.49 pA worst at tt, ss_cold and ff_hot over ten samples
+       (cells of 98df49b), with the Gm3 pair and loads sized for area and
+       minimum hold gates.
      - rows ``clk_high_time``, ``clk_skew_p`` and ``clk_skew_q`` of
-       ``signoff/support.toml``, row ``rrl_error_current`` (ideal clocks,
-       missed: 7.2 pA on tt sample 8)
+       ``signoff/support.toml``, row ``rrl_error_current``,
+       ``doc/failures/rrl_error_current.rst``
    * - R15
      - The NMOS fold cascodes run out of headroom at ff_hot. The fold nodes
        follow the PTAT bias current to 0.69 V while the output NMOS gate
@@ -209,16 +219,17 @@ marked *not built* has no fix in the circuit yet and stands in
    * - R16
      - A two-period range hold is too short.
      - medium
-     - The hold lasts 0.37 ms at every corner (at least 0.3 ms), and ends
-       0.13 ms before the func bench reads the ripple.
-     - row ``ripple_after_range`` (missed: 13.9, 45.2 and 3.4 uV at tt,
-       ss_cold and ff_hot against 11 uV), ``doc/failures/rrl_range_hold.rst``
+     - The hold lasts 0.320 ms at tt, ss_cold and ff_hot (at least
+       0.3 ms), and Gm4 at 16 uS a pair settles the RRL from the func
+       bench's full-scale step before the range changes.
+     - row ``ripple_after_range`` (at most 11 uV),
+       ``doc/failures/rrl_range_hold.rst``
    * - R17
      - Some benches break the verification rules.
      - medium
      - The startup bench runs with CLK running and the RRL enabled from
        power-up. The held-clock benches set the divider with node sets in
-       place of the holding source. *not built*: rrl_ie clocked by clkgen.
+       place of the holding source. rrl_ie is clocked by clkgen.
        The gm12 wells come from its extraction, and the
        other source-tied wells and the MIM bottom plates are estimated in
        the schematics. The crossings are recorded in ``doc/crossings.rst``.
@@ -230,6 +241,8 @@ marked *not built* has no fix in the circuit yet and stands in
      - high
      - The configurations run one after another, each signoff run on every
        core, and ``.ci/run`` prints its wall time and the CPU-minutes that
-       ngspice used. ``make ripple-tolerance`` reruns one ripple run at
-       reltol 1e-4 and 1e-5. *not run*: the comparison itself.
-     - the CI log, ``tests/test_tolerance.py``
+       ngspice used. ``make ripple-tolerance`` reran the smallest-offset
+       tt sample at reltol 1e-4 and 1e-5. The default reltol missed the
+       1 uV rule by 0.3 uV, and the ripple bench now runs at 1e-4.
+     - the CI log, ``tests/test_tolerance.py``,
+       ``doc/ripple_tolerance.rst``
