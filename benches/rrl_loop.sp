@@ -1,4 +1,4 @@
-* rrl_loop : ripple reduction loop gain at two tones around its crossover
+* rrl_loop : ripple reduction loop gain at three tones around its crossover
 * =============================================================================
 * rrl_loop.sp : RRL loop gain by current injection at the fold nodes
 * =============================================================================
@@ -9,13 +9,15 @@
 * -----------------------------------------------------------------------------
 * Injection
 * -----------------------------------------------------------------------------
-* Two tones of differential current enter the fold nodes beside Gm4, whose
+* Three tones of differential current enter the fold nodes beside Gm4, whose
 * output is a current source, so the loop gain is the returned Gm4 current
 * over the current that reaches the fold nodes. Range 80 is measured first,
 * then range 16 after the change has settled. The kit reports a conducting
-* PMOS drain current as positive out of its drain.
+* PMOS drain current as positive out of its drain. The crossover lies near
+* 2 kHz at ss_cold and near 4 kHz at tt, so the two tones that straddle it
+* are taken from the three.
 
-.param i_tone=20n f_low=1.25k f_high=3.75k t_window=0.8m
+.param i_tone=20n f_low=1.25k f_high=3.75k f_top=7.5k t_window=0.8m
 .param t_end80=1.25m t_range=1.25m t_end16=2.6m
 
 XH AVDD VD CLK_S RANGE_S RRL_S T3_S T2_S T1_S T0_S OUTP OUTN harness
@@ -24,6 +26,8 @@ ILOWA  0 xh.xdut.xcore.fa SIN(0 {i_tone} {f_low})
 ILOWB  xh.xdut.xcore.fb 0 SIN(0 {i_tone} {f_low})
 IHIGHA 0 xh.xdut.xcore.fa SIN(0 {i_tone} {f_high})
 IHIGHB xh.xdut.xcore.fb 0 SIN(0 {i_tone} {f_high})
+ITOPA  0 xh.xdut.xcore.fa SIN(0 {i_tone} {f_top})
+ITOPB  xh.xdut.xcore.fb 0 SIN(0 {i_tone} {f_top})
 
 VDD   AVDD 0 PWL(0 0 10u {vdd})
 VCLK  CLK_S 0 PULSE(0 {vdd} 2u 20n 20n 6.23u 12.5u)

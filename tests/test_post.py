@@ -285,19 +285,19 @@ def test_two_point_margin_of_integrator():
 
 def rrl_folder(tmp_path, crossovers):
     # Returned current of a loop T = wu / s (1 + s / wp) for each range's window.
-    amplitude, f_low, f_high = 20e-9, 1.25e3, 3.75e3
+    amplitude, tones = 20e-9, (1.25e3, 3.75e3, 7.5e3)
     t = np.linspace(0, 2.6e-3, 52001)
     returned = np.zeros_like(t)
     windows = [(0.45e-3, 1.25e-3), (1.8e-3, 2.6001e-3)]
     for (start, end), crossover in zip(windows, crossovers):
         part = (t >= start) & (t < end)
-        for frequency in (f_low, f_high):
+        for frequency in tones:
             s = 2j * np.pi * frequency
             loop = 2 * np.pi * crossover / s / (1 + s / (2 * np.pi * 40e3))
             phasor = -loop / (1 + loop) * amplitude * np.exp(-0.5j * np.pi)
             returned[part] += abs(phasor) * np.cos(2 * np.pi * frequency * t[part] + np.angle(phasor))
     write_vectors(tmp_path / "rrl_loop.txt", {"time": t, "i_gm4": returned})
-    write_deck(tmp_path, {"i_tone": "20n", "f_low": "1.25k", "f_high": "3.75k", "t_window": "0.8m",
+    write_deck(tmp_path, {"i_tone": "20n", "f_low": "1.25k", "f_high": "3.75k", "f_top": "7.5k", "t_window": "0.8m",
                           "t_end80": "1.25m", "t_end16": "2.6m"})
     return tmp_path
 
@@ -309,6 +309,19 @@ def test_rrl_loop_worse_range_in_both_orders(tmp_path, capsys, crossovers):
     # The extra pole at 40 kHz takes atan(fc / 40 kHz) from 90 degrees.
     assert found["pm_deg"] == pytest.approx(90 - math.degrees(math.atan(3.0 / 40)), abs=2.0)
     assert min(found["crossover80_khz"], found["crossover16_khz"]) == pytest.approx(2.0, rel=0.1)
+
+
+@pytest.mark.parametrize("crossovers", [(2.0e3, 5.0e3), (5.0e3, 2.0e3)])
+def test_rrl_loop_crossover_above_the_middle_tone(tmp_path, capsys, crossovers):
+    post.rrl_loop(rrl_folder(tmp_path, crossovers))
+    found = figures(capsys)
+    assert max(found["crossover80_khz"], found["crossover16_khz"]) == pytest.approx(5.0, rel=0.1)
+    assert found["pm_deg"] == pytest.approx(90 - math.degrees(math.atan(5.0 / 40)), abs=2.0)
+
+
+def test_rrl_loop_crossover_beyond_the_tones_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.rrl_loop(rrl_folder(tmp_path, (12.0e3, 2.0e3)))
 
 
 def test_rrl_loop_sign_error_is_not_a_margin(tmp_path, capsys):

@@ -196,28 +196,39 @@ def loop_gain(folder, name, rhp_poles=0):
 
 
 def rrl_loop(folder):
-    """RRL loop gain at two injected tones in each range, phase margin at the interpolated crossover."""
+    """RRL loop gain at three injected tones in each range, phase margin at the interpolated crossover."""
     params = deck_params(folder / "run.sp")
-    f_low, f_high, amplitude, window = need(params, "f_low", "f_high", "i_tone", "t_window")
+    f_low, f_high, f_top, amplitude, window = need(params, "f_low", "f_high", "f_top", "i_tone", "t_window")
     data = measure.read_vectors(folder / "rrl_loop.txt")
     if "time" not in data or "i_gm4" not in data:
         raise MeasurementError("rrl_loop.txt lacks time or i_gm4")
     check_phase(data)
 
+    frequencies = (f_low, f_high, f_top)
     margins = []
     for gain in (80, 16):
         (end,) = need(params, f"t_end{gain}")
         loop = []
-        for frequency in (f_low, f_high):
+        for frequency in frequencies:
             returned, phase = measure.tone(data["time"], data["i_gm4"], frequency, end - window, end)
             returned_phasor = returned * np.exp(1j * phase)
             injected = amplitude * np.exp(-1j * np.pi / 2)
             loop.append(-returned_phasor / (injected + returned_phasor))
-        margin, crossover = two_point_margin((f_low, f_high), loop)
+        margin, crossover = bracketed_margin(frequencies, loop)
         emit(f"pm{gain}_deg", margin)
         emit(f"crossover{gain}_khz", crossover / 1e3)
         margins.append(margin)
     emit("pm_deg", measure.worst(margins, "min"))
+
+
+def bracketed_margin(frequencies, loop):
+    """Phase margin from the two neighbouring tones whose loop gains straddle unity."""
+    for index in range(len(frequencies) - 1):
+        if abs(loop[index]) > 1 > abs(loop[index + 1]):
+            pair = slice(index, index + 2)
+            return two_point_margin(frequencies[pair], loop[pair])
+    gains = ", ".join(f"{abs(value):.3g} at {frequency:g} Hz" for frequency, value in zip(frequencies, loop))
+    raise MeasurementError(f"loop gains {gains} do not bracket the crossover")
 
 
 def two_point_margin(frequencies, loop):

@@ -40,7 +40,7 @@ The digital inputs are AVDD-level CMOS and may change at any time.
 
 ## 3 Results
 
-gm12 is simulated from its capacitance-only extraction in every bench, and every other block from its schematic with estimated junction areas, wire loads, wells and MIM bottom plates. Mismatch rows hold ten fixed-seed samples. The design of this tree has not yet had one whole `signoff run` of its own outside CI, so each figure below names the run that made it, from the runs in the following table. `.ci/run` runs every row again on this tree, and its log holds the figures of every row.
+gm12 is simulated from its capacitance-only extraction in every bench, and every other block from its schematic with estimated junction areas, wire loads, wells and MIM bottom plates. Mismatch rows hold ten fixed-seed samples. The design of this tree has not yet had one whole `signoff run` of its own outside CI, so each figure below names the run that made it, from the runs in the following table. The clean-clone `.ci/run` of commit d01331a, with the same cells, ran every row and met or listed each except pm_rrl. It could not read pm_rrl because the RRL now crosses over above the bench's upper tone at tt and ff_hot. The rrl_loop bench has since gained a third tone at 7.5 kHz (run F).
 
 | Run | Cells | What was run |
 |---|---|---|
@@ -49,6 +49,7 @@ gm12 is simulated from its capacitance-only extraction in every bench, and every
 | C | 98df49b, the present Gm3 and CB1 with the earlier fcsum, outab and Gm4 | rrl configuration and rrl_ie at three corners, startup at three corners, rrl_loop at three corners, noise at tt |
 | D | 14d9675, the present Gm4 and range hold with the earlier fcsum, outab and Gm3 | func at tt, rrl_loop at ss_cold, noise at tt, the rrl rows at tt, clkgen guard at three corners |
 | E | 6a519bd, the whole `signoff run` of the earlier design (44 minutes) | rows not run since on a changed block |
+| F | this tree, with the rrl_loop bench at three tones | rrl_loop at tt, ss_cold and ff_hot |
 
 The specification's rows gave the following.
 
@@ -63,7 +64,7 @@ The specification's rows gave the following.
 | gain_err_g80_mc, gain_err_g16_mc: after trim, ten samples at tt (%) | 0.5 max | | 0.155, 0.142 | samples 10 and 8 | E | met |
 | pm_g16: main loop at gain 16, 20 pF per output (deg) | 50 min | | 88.5 | ff_hot | B | met |
 | pm_cmfb: output common-mode loop (deg) | 50 min | | 90.2 | tt | B | met |
-| pm_rrl: ripple reduction loop, worse range (deg) | 60 min | | 84.1 | ss_cold | C (87.4 at ss_cold, D) | met |
+| pm_rrl: ripple reduction loop, worse range (deg) | 60 min | | 86.3 | ff_hot | F (crossover 2.80 to 5.14 kHz) | met |
 | startup: bias within 5% after AVDD ramps of 1 us and 1 ms (us) | 50 max | 1.38 | 2.14 | ss_cold | C | met |
 | idd: supply current, whole chopper periods (uA) | 300 max | | 165.1 | tt | E (the rrl cell draws 2 uA more since) | met |
 | model_ripple | 3 dB | | | | | open, the model is not built |
