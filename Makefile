@@ -112,14 +112,14 @@ crossings: setup gmid
 # Ripple tolerance, outside CI
 # -----------------------------------------------------------------------------
 # The ripple figures of one finished ripple run (RUN, a run folder such as
-# build/signoff/vasel.sim.ripple/spec/ripple/tt_sample_5) again at tighter
-# reltol, against the reltol 1e-5 run.
+# build/signoff/vasel.sim.ripple/spec/ripple/tt_sample_5) again at reltol
+# 1e-4 and 1e-5 with a 50 ns largest step, against the reltol 1e-5 run.
 
 RUN ?=
 
 ripple-tolerance: setup
 	@test -n "$(RUN)" || { echo "make ripple-tolerance needs RUN=<ripple run folder>" >&2; exit 1; }
-	python3 -m vasel.tolerance $(RUN) build/tolerance --reltol 1e-4 --reltol 1e-5
+	python3 -m vasel.tolerance $(RUN) build/tolerance --reltol 1e-4 --reltol 1e-5 --step 50n
 
 pending:
 	@echo "=== signoff/pending"

@@ -30,11 +30,6 @@ VT2   T2_S 0 0
 VT1   T1_S 0 0
 VT0   T0_S 0 0
 
-* At the default reltol of 1e-3 the divide-by-two toggled on both CLK edges
-* at ff_hot, so this bench tightens it. The benches with many runs keep the
-* default and count slipped chopper periods instead.
-.options reltol=1e-4
-
 .control
 set num_threads=1
 set wr_vecnames
@@ -46,7 +41,7 @@ save @m.xh.xdut.xcore.xfcsum.xmcnp.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xh.xdut
 save @m.xh.xdut.xcore.xfcsum.xmcnn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xh.xdut.xcore.xfcsum.xmcnn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 save @m.xh.xdut.xcore.xfcsum.xmcpp.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xh.xdut.xcore.xfcsum.xmcpp.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 save @m.xh.xdut.xcore.xfcsum.xmcpn.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xh.xdut.xcore.xfcsum.xmcpn.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-tran 20n 2.1m 0 50n
+tran 20n 2.1m 0 200n
 let margin_np = abs(@m.xh.xdut.xcore.xfcsum.xmcnp.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xh.xdut.xcore.xfcsum.xmcnp.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let margin_nn = abs(@m.xh.xdut.xcore.xfcsum.xmcnn.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xh.xdut.xcore.xfcsum.xmcnn.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let margin_pp = abs(@m.xh.xdut.xcore.xfcsum.xmcpp.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xh.xdut.xcore.xfcsum.xmcpp.msky130_fd_pr__pfet_g5v0d10v5[vdsat])

@@ -25,7 +25,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save i(vdd) v(xh.xdut.xcore.p1)
-tran 20n 300u 0 50n
+tran 20n 300u 0 200n
 wrdata idle.txt i(vdd) v(xh.xdut.xcore.p1)
 .endc
 .end

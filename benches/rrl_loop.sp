@@ -47,7 +47,7 @@ save @m.xh.xdut.xcore.xrrl.xm4n.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xh.xdut.xcore.xrrl.xm4p.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xh.xdut.xcore.xrrl.xm4sn.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xh.xdut.xcore.xrrl.xm4sp.msky130_fd_pr__pfet_g5v0d10v5[id] v(xh.xdut.xcore.p1)
-tran 20n 2.6m 0 50n
+tran 20n 2.6m 0 200n
 
 * Gm4 is two pairs, one on each plate of Cint
 let fa_control = @m.xh.xdut.xcore.xrrl.xm4n.msky130_fd_pr__pfet_g5v0d10v5[id]

@@ -44,16 +44,20 @@ XMNE Y  ON nd   AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 p
 XMPE Y  OFF pd  AVDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends clkgen_tinv
 
-* Keeper with a strong pull-up. With the slave restoring stage's weak
-* pull-up it makes the slave come up high when an operating point falls
-* back on gmin stepping, which drops node sets.
+* Keeper with a pull-up about three times its pull-down. Every device that
+* drives a state node is long, so no state node can swing within one time
+* step. A short pull-up here flipped the held slave within one 92 ns step
+* at the default reltol. The ratio still brings the slave up high when an
+* operating point falls back on gmin stepping, which drops node sets.
 .subckt clkgen_keep A Y ON OFF AVDD AVSS
-* pull-down, long device
-XMND nd A   AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMNE Y  ON  nd   AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* pull-up, some fifty times stronger than the pull-down
-XMPD pd A   AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPE Y  OFF pd   AVDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pull-down, three long devices in series, about 1 uA
+XMND1 n1 A  AVSS AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMND2 n2 A  n1   AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMND3 nd A  n2   AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNE  Y  ON nd   AVSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pull-up, about 3 uA
+XMPD  pd A  AVDD AVDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPE  Y  OFF pd  AVDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends clkgen_keep
 
 * Phase driver for 0.3 pF and its complement for the 0.1 pF dummies. The

@@ -48,10 +48,9 @@ The findings are listed in the order in which they were raised.
      - high
      - Cs 8 pF, Cint 40 pF, Gm3 input pair of 400 um2, CH3 with dummies,
        RRL-on windows 0.6 ms after enable, each sample's RRL-off and RRL-on
-       ripple printed. The ripple bench runs at the default reltol of 1e-3,
-       not 1e-5: a run at 1e-5 did not finish in 30 minutes, and on two
-       mismatch samples at tt reltol 1e-3 and 1e-4 agree within 1% in RRL-on
-       ripple.
+       ripple printed. The ripple bench runs at the default reltol and a
+       200 ns largest step, whose 40 kHz figures on the smallest-offset tt
+       sample are within 0.5 uV of a run at reltol 1e-5.
      - ripple row ``ripple_reduction`` and its stretch row, the 20 uV case in
        ``tests/test_post.py``, the ``rrl_ie`` block bench
    * - R4
@@ -85,8 +84,8 @@ The findings are listed in the order in which they were raised.
        drains for 0.37 ms after every RANGE edge, a count of chopper periods
        set by a capacitor ratio.
      - rows ``clk_range_hold`` of ``signoff/support.toml`` and
-       ``ripple_after_range`` (func bench, every corner; missed, 45 uV at
-       ss_cold), ``doc/failures/rrl_range_hold.rst``
+       ``ripple_after_range`` (func bench, every corner),
+       ``doc/failures/rrl_range_hold.rst``
    * - R8
      - A stopped clock lets Cint ramp with no DC feedback and rails the
        output within about 0.3 ms.
@@ -160,8 +159,10 @@ marked *not built* has no fix in the circuit yet and stands in
        Gm4 reads the voltage across Cint with a pair on each plate, which
        brings the RRL-on offset within 50 uV on every tt sample. The
        remaining step stays open after four recorded attempts. Blanking
-       by fold-node shorts is not built, because it ties CSP and CSN for
-       the whole window.
+       by fold-node and load shorts is dropped from the design (revision 3
+       of the plan), because a fold-node short ties CSP and CSN through
+       CH2N for the whole window, and a trial made the step larger (439 to
+       3437 uV against 334 to 1439 uV on ten tt samples).
      - the core_edge rows of ``signoff/core.toml``, rows ``offset_rrl_on``
        and ``ripple_reduction``, ``doc/failures/core_edge_step.rst``,
        ``doc/failures/rrl_offset_demodulation.rst``
@@ -171,7 +172,8 @@ marked *not built* has no fix in the circuit yet and stands in
      - high
      - The CH2 overlap stays at 14 to 22 ns, and the core_edge bench shows
        that even this overlap moves 5 to 21 fC per edge on the ten samples.
-       *not built*: the fold-node and load shorts.
+       The fold-node and load shorts are dropped from the design, as in
+       R10.
      - clock rows ``clk_overlap_fall`` and ``clk_overlap_rise`` (10 to 30
        ns), row ``core_edge_no_overlap``
    * - R12
@@ -187,11 +189,17 @@ marked *not built* has no fix in the circuit yet and stands in
      - high
      - The latch nodes carry 1 pF each, driven by long devices and held by
        keepers that switch only while their driver is off, and CHOP is
-       retimed to the rising CLK edge. No slip at a 200 ns maximum step and
-       the default reltol at tt, ss_cold and ff_hot in the clkgen bench. The
-       held-clock benches set the divider with node sets.
+       retimed to the rising CLK edge. In the ripple bench at a 200 ns
+       step and the default reltol the held slave still flipped within one
+       step on two of ten tt samples, through its keeper's short pull-up.
+       Every device that drives a state node is now long, and the ripple
+       bench counts no slip on thirty runs. The held-clock benches set the
+       divider with node sets, and the keeper's ratio brings the slave up
+       high where gmin stepping drops them.
      - rows ``clk_divider`` and ``clk_duty`` at 200 ns, rows ``chopper_*``
-       of ``signoff/vasel.toml``, ``doc/failures/support_clkgen_divider.rst``
+       of ``signoff/vasel.toml`` (every transient bench at a 200 ns step and
+       the default reltol), ``doc/failures/support_clkgen_divider.rst``,
+       ``doc/failures/support_clkgen_keeper_flip.rst``
    * - R14
      - A chopper clock straight from the bench would break the I_e budget.
      - high
@@ -242,7 +250,8 @@ marked *not built* has no fix in the circuit yet and stands in
      - The configurations run one after another, each signoff run on every
        core, and ``.ci/run`` prints its wall time and the CPU-minutes that
        ngspice used. ``make ripple-tolerance`` reran the smallest-offset
-       tt sample at reltol 1e-4 and 1e-5. The default reltol missed the
-       1 uV rule by 0.3 uV, and the ripple bench now runs at 1e-4.
+       tt sample at reltol 1e-4 and 1e-5. With the long keeper the default
+       reltol and a 200 ns step are within 0.5 uV of reltol 1e-5 at 40 kHz,
+       and every transient bench runs at that setting.
      - the CI log, ``tests/test_tolerance.py``,
        ``doc/ripple_tolerance.rst``

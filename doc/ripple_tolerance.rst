@@ -4,44 +4,80 @@ Ripple bench tolerance
 1 Setting
 ---------
 
-The ripple bench runs with ``.options reltol=1e-4`` and a largest step of
-50 ns. A setting of this bench is accepted only where its figures at 40 kHz
-agree within 1 uV with a run at reltol 1e-5 on the smallest-offset sample
-at tt.
+The ripple bench runs at the default reltol of 1e-3 with a largest step of
+200 ns. A setting of this bench is accepted only where its figures at
+40 kHz agree within 1 uV with a run at reltol 1e-5 on the smallest-offset
+sample at tt.
 
 2 Comparison
 ------------
 
-The comparison below was made on tt sample 1, the smallest-offset sample of
-the ten (3.6 uV at gain 80). Its run folder came from ``signoff sim
-signoff/vasel.toml ripple --corner tt --samples 2`` on the cells of commit
-08b5991 (gm12 extracted, every other block schematic), and ``make
-ripple-tolerance`` ran the same deck again at reltol 1e-4 and 1e-5 with
-signoff's start-up file. The first column is the bench as it was then, at
-the default reltol of 1e-3.
+The comparison below was made on tt sample 5, the sample with the smallest
+RRL-off ripple (1593 uV at gain 80) and the smallest RRL-on offset of the
+ten. Its run folder came from ``signoff sim signoff/vasel.toml ripple
+--corner tt`` on the cells of commit 1e8b572 with the long clkgen keeper
+(gm12 extracted, every other block schematic). ``make ripple-tolerance``
+ran the same deck again at reltol 1e-4 and 1e-5 with a 50 ns largest step
+and signoff's start-up file. The first column is the bench as it is set.
 
-==================  ============  ============  ============
-Figure (uV)         reltol 1e-3   reltol 1e-4   reltol 1e-5
-==================  ============  ============  ============
-RRL off, gain 80    6894.25       6894.58       6894.47
-RRL on, gain 80     170.49        169.17        169.19
-RRL off, gain 16    6508.95       6508.86       6508.85
-RRL on, gain 16     175.72        175.43        175.45
-Offset, gain 80     3.620         3.607         3.608
-Offset, gain 16     -0.212        -0.162        -0.162
-Edge step, gain 80  267.08        266.93        266.92
-Edge step, gain 16  247.37        247.19        247.23
-==================  ============  ============  ============
+==================  ===============  ===============  ===============
+Figure (uV)         1e-3, 200 ns     1e-4, 50 ns      1e-5, 50 ns
+==================  ===============  ===============  ===============
+RRL off, gain 80    1593.33          1593.64          1593.65
+RRL on, gain 80     2.478            2.922            2.644
+RRL off, gain 16    1519.12          1519.07          1519.07
+RRL on, gain 16     3.112            2.638            2.638
+Offset, gain 80     3.052            3.044            3.043
+Offset, gain 16     -2.098           -2.178           -2.178
+Edge step, gain 80  55.34            56.09            56.74
+Edge step, gain 16  124.99           124.43           124.43
+==================  ===============  ===============  ===============
 
-At the default reltol the RRL-on ripple at gain 80 is 1.30 uV away from
-the reltol 1e-5 run, so that setting fails the 1 uV rule. At reltol 1e-4
-every figure is within 0.12 uV of the reltol 1e-5 run, and the bench was
-set to it.
+Every 40 kHz figure of the bench as set is within 0.47 uV of the reltol
+1e-5 run (RRL on at gain 16), so the setting passes the 1 uV rule. The
+edge steps are a diagnostic of the folded waveform, not a 40 kHz figure,
+and differ by up to 1.4 uV.
 
-3 Cost
+An earlier comparison on tt sample 1 of the cells of commit 08b5991, whose
+RRL-on ripple was about 170 uV, found the default reltol 1.30 uV away from
+reltol 1e-5, and the bench ran at reltol 1e-4 until this comparison. At
+that time the default reltol could not be used at a 200 ns step in any
+case, because the divider's held slave flipped within one step
+(``doc/failures/support_clkgen_keeper_flip.rst``).
+
+3 Other transient benches
+-------------------------
+
+The func, trim, rrl_loop and idle benches run at the default reltol and a
+200 ns largest step as well. The func bench at that setting, on the same
+cells, read the figures below against the run at reltol 1e-4 and a 50 ns
+step that the results table of the README quotes as run A (ss_cold and
+ff_hot). The trim bench at tt read 0.1169% and 0.0159% at a 200 ns step
+against 0.1170% and 0.0158% at a 50 ns step (nominal sample, code 8 in
+both).
+
+===========================  ============  ==================
+func figure                  1e-3, 200 ns  1e-4, 50 ns (run A)
+===========================  ============  ==================
+fs_error_pct, ss_cold        0.835         0.835
+fs_error_pct, ff_hot         0.243         0.242
+fold_cas_margin_v, ff_hot    0.0434        0.043
+===========================  ============  ==================
+
+4 Cost
 ------
 
-One run of this deck on one core took about 4 minutes at reltol 1e-3,
-9.6 minutes at 1e-4 and 14.4 minutes at 1e-5. The ripple bench runs ten
-samples at each of three corners, so the setting adds about 170
-CPU-minutes to a whole run of the vasel configuration.
+The runs of the comparison took the following times on one core each,
+with the other cores of the machine busy.
+
+==============  ===============  =================
+Setting         Time points      Analysis time (s)
+==============  ===============  =================
+1e-3, 200 ns    19146            146
+1e-4, 50 ns     83427            593
+1e-5, 50 ns     153480           916
+==============  ===============  =================
+
+The ripple bench runs ten samples at each of three corners, so the setting
+saves about 220 CPU-minutes in a whole run of the vasel configuration
+against reltol 1e-4.

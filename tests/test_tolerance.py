@@ -25,6 +25,20 @@ def test_reltol_replaces_the_deck_setting():
     assert deck.index(".options reltol=1e-05") < deck.index(".control")
 
 
+def test_step_replaces_the_largest_step_only():
+    deck = tolerance.with_step(DECK.replace("tran 20n 1m", "tran 20n 1m 0 200n"), "50n")
+    assert "tran 20n 1m 0 50n" in deck
+    assert "200n" not in deck
+
+
+def test_step_needs_one_tran_line_with_a_step():
+    with pytest.raises(SimulationError):
+        tolerance.with_step(DECK, "50n")
+    twice = DECK.replace("tran 20n 1m", "tran 20n 1m 0 200n\ntran 20n 2m 0 200n")
+    with pytest.raises(SimulationError):
+        tolerance.with_step(twice, "50n")
+
+
 def test_reltol_needs_a_control_section():
     with pytest.raises(SimulationError):
         tolerance.with_reltol("* no control\n.end\n", 1e-5)

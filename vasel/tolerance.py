@@ -6,9 +6,11 @@
 # ripple figures of every run are compared with those of the tightest.
 
 import argparse
+import concurrent.futures
 import contextlib
 import io
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -30,6 +32,20 @@ def with_reltol(deck, reltol):
     raise SimulationError("the deck has no .control section")
 
 
+TRAN = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+)\s+\S+(.*)$", re.I)
+
+
+def with_step(deck, step):
+    """The deck with the largest step of its one tran line replaced."""
+    lines = deck.splitlines()
+    matches = [index for index, line in enumerate(lines) if TRAN.match(line)]
+    if len(matches) != 1:
+        raise SimulationError("the deck needs exactly one tran line with a largest step")
+    index = matches[0]
+    lines[index] = TRAN.sub(lambda match: f"{match.group(1)} {step}{match.group(2)}", lines[index])
+    return "\n".join(lines) + "\n"
+
+
 def ripple_figures(folder):
     output = io.StringIO()
     with contextlib.redirect_stdout(output):
@@ -48,8 +64,8 @@ def start_up_file(run_folder):
     return path
 
 
-def rerun(source, target, reltol):
-    """Copy a run folder and run its deck again at another reltol."""
+def rerun(source, target, reltol, step=None):
+    """Copy a run folder and run its deck again at another reltol, and another largest step if given."""
     source, target = pathlib.Path(source), pathlib.Path(target)
     spiceinit = start_up_file(source)
     if target.exists():
@@ -60,7 +76,8 @@ def rerun(source, target, reltol):
     shutil.copy(spiceinit, target / ".spiceinit")
     (target / "ripple.txt").unlink()
     deck = target / "run.sp"
-    deck.write_text(with_reltol(deck.read_text(), reltol))
+    text = with_reltol(deck.read_text(), reltol)
+    deck.write_text(with_step(text, step) if step else text)
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, capture_output=True, text=True)
     except FileNotFoundError as error:
@@ -90,12 +107,18 @@ def main(argv=None):
     parser.add_argument("out", help="folder for the runs at each reltol")
     parser.add_argument("--reltol", type=float, action="append", required=True,
                         help="a reltol to run at; the smallest is the reference")
+    parser.add_argument("--step", help="largest time step of the runs again (default: the deck's)")
     arguments = parser.parse_args(argv)
     try:
         folder = pathlib.Path(arguments.folder)
         runs = {"as run": folder}
-        for reltol in sorted(arguments.reltol, reverse=True):
-            runs[f"reltol {reltol:g}"] = rerun(folder, pathlib.Path(arguments.out) / f"reltol_{reltol:g}", reltol)
+        reltols = sorted(arguments.reltol, reverse=True)
+        # The runs are independent, one ngspice thread each
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(reltols)) as pool:
+            jobs = {reltol: pool.submit(rerun, folder, pathlib.Path(arguments.out) / f"reltol_{reltol:g}",
+                                        reltol, arguments.step) for reltol in reltols}
+            for reltol in reltols:
+                runs[f"reltol {reltol:g}"] = jobs[reltol].result()
         figures = {label: ripple_figures(run) for label, run in runs.items()}
         reference = figures[f"reltol {min(arguments.reltol):g}"]
         for label, values in figures.items():

@@ -103,7 +103,7 @@ def points_deck(header, netlist, root, gain, code, inputs):
         lines.append(f"V{name} {name}_S 0 {'{vdd}' if bit else 0}")
     lines += [
         ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-        f"save v(outp) v(outn) {CHOPPER}", f"tran 20n {ends[-1]:.9g} 0 50n",
+        f"save v(outp) v(outn) {CHOPPER}", f"tran 20n {ends[-1]:.9g} 0 200n",
         f"wrdata points.txt v(outp) v(outn) {CHOPPER}", ".endc", ".end", ""]
     return "\n".join(lines), ends
 

@@ -105,7 +105,9 @@ put the slave high in five of six loop and cmfb runs, and cmfb at ff_hot
 still ended at 1.29 V. A pull-up of W 4 um L 0.5 um with a restoring stage
 of W 2 um and 0.42 um at L 4 um puts it high in the loop, cmfb and noise
 benches at all three corners, with or without the node sets. The node sets
-of the held-clock benches stay for runs in which Newton converges directly.
+of the held-clock benches stay for runs in which Newton converges directly. That short pull-up later flipped the held slave within one long time
+step of the ripple bench, and the keeper is now made of long devices with
+a ratio of three (``support_clkgen_keeper_flip.rst``).
 
 The figures are from the schematic: the clkgen block deck and operating
 points of the loop, cmfb and noise benches run under /tmp, and signoff sim
