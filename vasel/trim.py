@@ -3,7 +3,6 @@
 # =============================================================================
 
 import argparse
-import concurrent.futures
 import os
 import pathlib
 import re
@@ -133,36 +132,29 @@ def main(argv=None):
         root = pathlib.Path.cwd().resolve()
         header = header_path.read_text()
 
-        # Trim at 27 C and 3.3 V, same process and sample. The two ranges run side
-        # by side, one ngspice thread each.
+        # Trim at 27 C and 3.3 V, same process and sample. The runs go one after
+        # another, because signoff already gives every core a bench run.
         trim_header = at_conditions(header, TRIM_TEMP, TRIM_VDD)
         total_slips = 0
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            trims = {gain: pool.submit(measure_points, trim_header, netlist, root, gain, NOMINAL_CODE,
-                                       [-full_scale, full_scale], work / f"trim{gain}")
-                     for gain, full_scale in RANGES.items()}
-            gains = {}
-            for gain, full_scale in RANGES.items():
-                slips, (low, high) = trims[gain].result()
-                total_slips += slips
-                gains[gain] = (high - low) / (2 * full_scale)
-                print(f"gain {gain} at code {NOMINAL_CODE}, 27 C, 3.3 V: {gains[gain]:.5f}")
+        gains = {}
+        for gain, full_scale in RANGES.items():
+            slips, (low, high) = measure_points(trim_header, netlist, root, gain, NOMINAL_CODE,
+                                                [-full_scale, full_scale], work / f"trim{gain}")
+            total_slips += slips
+            gains[gain] = (high - low) / (2 * full_scale)
+            print(f"gain {gain} at code {NOMINAL_CODE}, 27 C, 3.3 V: {gains[gain]:.5f}")
         code = choose_code(gains[80], gains[16])
         print(f"trim code {code}")
 
         # Full span at the corner with the code held
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            spans = {gain: pool.submit(measure_points, header, netlist, root, gain, code,
-                                       span_inputs(full_scale), work / f"span{gain}")
-                     for gain, full_scale in RANGES.items()}
-            for gain, full_scale in RANGES.items():
-                inputs = span_inputs(full_scale)
-                slips, outputs = spans[gain].result()
-                total_slips += slips
-                errors = span_errors(inputs, outputs, gain)
-                for value, error in zip([x for x in inputs if x], errors):
-                    print(f"range {gain}, input {value * 1e3:+.2f} mV: {error:+.4f} %")
-                print(f"gain_err_g{gain}_pct = {measure.worst([abs(e) for e in errors], 'max'):.4f}")
+        for gain, full_scale in RANGES.items():
+            inputs = span_inputs(full_scale)
+            slips, outputs = measure_points(header, netlist, root, gain, code, inputs, work / f"span{gain}")
+            total_slips += slips
+            errors = span_errors(inputs, outputs, gain)
+            for value, error in zip([x for x in inputs if x], errors):
+                print(f"range {gain}, input {value * 1e3:+.2f} mV: {error:+.4f} %")
+            print(f"gain_err_g{gain}_pct = {measure.worst([abs(e) for e in errors], 'max'):.4f}")
         print(f"trim_code = {code}")
         print(f"chopper_slips = {total_slips}")
     except (SimulationError, MeasurementError) as error:
