@@ -56,7 +56,11 @@ def main():
     signal.signal(signal.SIGTERM, stop)
     signal.signal(signal.SIGINT, stop)
     while running:
-        totals.update(ngspice_times())
+        for key, (cpu, bench) in ngspice_times().items():
+            # A process that has just ended loses its folder, so its bench is the one seen before
+            if bench == "unknown" and key in totals:
+                bench = totals[key][1]
+            totals[key] = (cpu, bench)
         time.sleep(0.5)
     with open(report, "w") as handle:
         handle.write(f"{len(totals)} {sum(cpu for cpu, _ in totals.values()) / 60:.1f}\n")

@@ -40,51 +40,46 @@ The digital inputs are AVDD-level CMOS and may change at any time.
 
 ## 3 Results
 
-gm12 is simulated from its capacitance-only extraction in every bench, and every other block from its schematic with estimated junction areas, wire loads, wells and MIM bottom plates. Mismatch rows hold ten fixed-seed samples. The design of this tree has not yet had one whole `signoff run` of its own outside CI, so each figure below names the run that made it, from the runs in the following table. The clean-clone `.ci/run` of commit d01331a, with the same cells, ran every row and met or listed each except pm_rrl. It could not read pm_rrl because the RRL now crosses over above the bench's upper tone at tt and ff_hot. The rrl_loop bench has since gained a third tone at 7.5 kHz (run F).
+Every figure below comes from one run, the clean-clone `.ci/run` of commit 557c994 (37 minutes of wall time, 253 ngspice CPU-minutes on 8 cores). In every bench gm12 is simulated from its capacitance-only extraction and every other block from its schematic with estimated junction areas, wire loads, wells and MIM bottom plates. Mismatch rows hold ten fixed-seed samples. Every transient bench runs at the default reltol and a 200 ns largest step, which agrees within 0.5 uV with reltol 1e-5 on the ripple of the smallest-offset sample (`doc/ripple_tolerance.rst`).
 
-| Run | Cells | What was run |
-|---|---|---|
-| A | this tree (commit 458c238) | `signoff sim` of ripple at tt and ss_cold, func at ss_cold and ff_hot, rrl_ie at ff_hot, trim at ss_cold |
-| B | 9dd31a6, the split Miller capacitors with the earlier rrl cell | core configuration at tt, core_loop and core_inner at ss_cold and ff_hot, loop and cmfb at three corners, func and ripple at tt |
-| C | 98df49b, the present Gm3 and CB1 with the earlier fcsum, outab and Gm4 | rrl configuration and rrl_ie at three corners, startup at three corners, rrl_loop at three corners, noise at tt |
-| D | 14d9675, the present Gm4 and range hold with the earlier fcsum, outab and Gm3 | func at tt, rrl_loop at ss_cold, noise at tt, the rrl rows at tt, clkgen guard at three corners |
-| E | 6a519bd, the whole `signoff run` of the earlier design (44 minutes) | rows not run since on a changed block |
-| F | this tree, with the rrl_loop bench at three tones | rrl_loop at tt, ss_cold and ff_hot |
+The specification's rows gave the following at each corner.
 
-The specification's rows gave the following.
-
-| Row | Limit | Least | Worst | Where | Run | Status |
-|---|---|---|---|---|---|---|
-| func_tt, func_corners: settled full-scale error, both ranges, RRL on, code 8 (%) | 1.5 max | 0.242 | 0.835 | ss_cold | A (tt: 0.158, D) | met |
-| noise_g80: white noise at gain 80, 20 kHz, .noise estimate (nV/rtHz) | 30 max | | 18.70 | tt | D | met, stretch (20) met; other corners from E (18.59 at ff_hot) |
-| offset_rrl_on: input-referred offset, RRL on, ten samples at tt (uV) | 50 max | 0.65 | 34.4 | tt sample 2 | A | met |
-| ripple_reduction: RRL off over RRL on at 40 kHz, ten samples at each corner (dB) | 30 min | | 38.6 | ss_cold sample 8 | A (41.1 at tt on sample 8, A; 37.1 at ff_hot on sample 8, B) | met, stretch (45) missed on 2 of 20 runs |
-| gain_err_g80: after trim, nominal sample (%) | 0.5 max | 0.113 | 0.256 | ff_hot | E (0.179 at ss_cold, A) | met |
-| gain_err_g16: after trim, nominal sample (%) | 0.5 max | 0.002 | 0.126 | ss_cold | E (0.124 at ss_cold, A) | met |
-| gain_err_g80_mc, gain_err_g16_mc: after trim, ten samples at tt (%) | 0.5 max | | 0.155, 0.142 | samples 10 and 8 | E | met |
-| pm_g16: main loop at gain 16, 20 pF per output (deg) | 50 min | | 88.5 | ff_hot | B | met |
-| pm_cmfb: output common-mode loop (deg) | 50 min | | 90.2 | tt | B | met |
-| pm_rrl: ripple reduction loop, worse range (deg) | 60 min | | 86.3 | ff_hot | F (crossover 2.80 to 5.14 kHz) | met |
-| startup: bias within 5% after AVDD ramps of 1 us and 1 ms (us) | 50 max | 1.38 | 2.14 | ss_cold | C | met |
-| idd: supply current, whole chopper periods (uA) | 300 max | | 165.1 | tt | E (the rrl cell draws 2 uA more since) | met |
-| model_ripple | 3 dB | | | | | open, the model is not built |
-
-The divider slipped no chopper period in any of these runs (rows `chopper_*`), at the default reltol. The project's own rows gave the following.
-
-| Row | Limit | Worst | Where | Run | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| fold_cascode_margin: fold-cascode VDS - VDSAT at full scale (V) | 0.03 min | 0.043 | ff_hot | A | met |
-| ripple_after_range: ripple 0.5 ms after a range change (uV) | 11 max | 0.84 | ff_hot | A (0.37 at ss_cold, A; 0.68 at tt, D) | met |
-| startup_output_cm, startup_gm3_output_cm, startup_gm3_input_cm (us) | 50, 100, 100 max | 35.9, 69.3, 84.1 | ss_cold | C | met |
-| rrl_error_current: integrator error current, clocked by clkgen, ten samples (pA) | 5 max | 4.35 | ff_hot sample 1 | A (3.18 at tt, 2.12 at ss_cold, C) | met |
-| clockstop_output: output while CLK stops for 1 ms (V) | 1.94 max | 4.1e-6 | tt | E | met |
-| clockstop_watchdog: last CHOP edge to the RRL off (us) | 75 max | 47.9 | ss_cold | E | met |
-| clockstop_restart: Cint voltage before CLK runs again (mV) | 5 max | 1.1e-10 | ss_cold | E | met |
-| core_edge_step_mismatch: output step at each chopper edge, chopped current nulled (uV) | 10 max | 133 | tt sample 9 | B | open |
+| func_tt, func_corners: settled full-scale error, both ranges, RRL on, code 8 (%) | 1.5 max | 0.170 | 0.835 | 0.243 | met |
+| noise_g80: white noise at gain 80, 20 kHz, .noise estimate (nV/rtHz) | 30 max | 18.67 | 18.35 | 19.02 | met, stretch (20) met |
+| offset_rrl_on: input-referred offset, RRL on, ten samples (uV) | 50 max | 17.21 (sample 6) | | | met |
+| ripple_reduction: RRL off over RRL on at 40 kHz, worst of ten samples (dB) | 30 min | 41.25 (sample 8) | 37.65 (sample 8) | 44.25 (sample 8) | met, stretch (45) missed on 3 of 30 runs |
+| gain_err_g80: after trim, nominal sample (%) | 0.5 max | 0.117 | 0.178 | 0.259 | met |
+| gain_err_g16: after trim, nominal sample (%) | 0.5 max | 0.016 | 0.124 | 0.001 | met |
+| gain_err_g80_mc: after trim, worst of ten samples (%) | 0.5 max | 0.148 (sample 10) | | | met |
+| gain_err_g16_mc: after trim, worst of ten samples (%) | 0.5 max | 0.154 (sample 8) | | | met |
+| pm_g16: main loop at gain 16, 20 pF per output (deg) | 50 min | 88.71 | 88.82 | 88.55 | met |
+| pm_rrl: ripple reduction loop, worse range (deg) | 60 min | 86.92 | 87.37 | 86.35 | met |
+| pm_cmfb: output common-mode loop (deg) | 50 min | 90.18 | 90.17 | 90.86 | met |
+| startup: bias within 5% after AVDD ramps of 1 us and 1 ms (us) | 50 max | 1.64 | 2.10 | 1.38 | met |
+| idd: supply current, whole chopper periods (uA) | 300 max | 166.8 | | | met |
+| model_ripple: model against transistors (dB) | 3 max | | | | open, the model is not built |
 
-Three changes closed the precision rows. Each Miller capacitor is split between the NMOS and PMOS cascode sources in the ratio of their gm, which cut the step at every chopper edge to 23 to 237 uV on ten tt samples (`doc/failures/core_edge_step.rst`). Gm4 reads the voltage across Cint with a pair on each plate, so the step that finite gm3 leaves on both plates at every CH3 edge no longer reaches CH2 as an offset (`doc/failures/rrl_offset_demodulation.rst`). Gm4 at 16 uS a pair settles the RRL before a range change (`doc/failures/rrl_range_hold.rst`). In run A the RRL-on ripple at tt is 0.6 to 31.3 uV. The ripple bench runs at reltol 1e-4, the setting that agreed within 1 uV with reltol 1e-5 (`doc/ripple_tolerance.rst`).
+The trim chose code 8 on six of the thirteen trim runs, 9 on five, and 10 and 11 on one each. Over the thirty ripple runs the 40 kHz ripple at gain 80 is 0.72 to 36.96 uV with the RRL on (the largest on ff_hot sample 8) and 871 to 22717 uV with it off. The project's own rows in `signoff/vasel.toml` gave the following.
 
-`doc/ripple_fold_tt.png` and `doc/ripple_fold_tt_after.png` show the folded RRL-on output of two tt samples of the first cut and of run E, before these changes. The block configurations `signoff/support.toml` and `signoff/gm12.toml` ended in SIGNOFF PASS with their faults caught in the clean-clone CI run of commit 20ca400. The crossings of every block's shortest bench were met on the cells of 6a519bd (`doc/crossings.rst`) and were not run again since. The output of the func bench at tt is shown in `doc/func_tt.png`, and the drawn gm12 in `doc/gm12_layout.png`.
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| chopper_*: chopper periods slipped in func, ripple, trim, rrl_loop, idle and clockstop, every run | 0 max | 0 | 0 | 0 | met |
+| ripple_after_range: 40 kHz ripple 0.5 ms after a range change (uV) | 11 max | 0.034 | 0.549 | 0.163 | met |
+| fold_cascode_margin: fold-cascode VDS - VDSAT at full scale (V) | 0.03 min | 0.288 | 0.483 | 0.043 | met |
+| startup_output_cm (us) | 50 max | 16.2 | 21.6 | 8.0 | met |
+| startup_gm3_output_cm (us) | 100 max | 60.0 | 68.9 | 50.7 | met |
+| startup_gm3_input_cm (us) | 100 max | 72.9 | 83.5 | 61.7 | met |
+| clockstop_output: output while CLK stops for 1 ms (V) | 1.94 max | 6.5e-6 | 2.9e-6 | 1.7e-6 | met |
+| clockstop_watchdog: last CHOP edge to the RRL off (us) | 75 max | 36.6 | 47.9 | 29.9 | met |
+| clockstop_restart: Cint voltage before CLK runs again (mV) | 5 max | 1.8e-10 | 1.1e-10 | 1.4e-10 | met |
+
+In the same run the block configurations `signoff/support.toml`, `signoff/rrl.toml` and `signoff/gm12.toml` ended in SIGNOFF PASS with their planted faults caught, and `signoff/core.toml` in SIGNOFF OPEN, because the seven edge-charge rows of the mismatch run still miss (10.6 fC and 133 uV worst on tt sample 9, `doc/failures/core_edge_step.rst`). The drawn gm12 is clean in KLayout and Magic DRC and matches its schematic in LVS. The integrator error current rrl_error_current reads 3.74 pA worst (tt sample 5, limit 5 pA).
+
+Three changes closed the precision rows. Each Miller capacitor is split between the NMOS and PMOS cascode sources in the ratio of their gm (`doc/failures/core_edge_step.rst`). Gm4 reads the voltage across Cint with a pair on each plate (`doc/failures/rrl_offset_demodulation.rst`). Gm4 at 16 uS a pair settles the RRL before a range change (`doc/failures/rrl_range_hold.rst`). The divider's slave keeper is built from long devices, so that no state node can flip within one time step (`doc/failures/support_clkgen_keeper_flip.rst`).
+
+`doc/ripple_fold_tt.png` and `doc/ripple_fold_tt_after.png` show the folded RRL-on output of two tt samples of the first cut and of the design of commit 6a519bd. The crossings of every block's shortest bench were met on the cells of commit 0ece907 (`doc/crossings.rst`). The output of the func bench at tt is shown in `doc/func_tt.png`, and the drawn gm12 in `doc/gm12_layout.png`.
 
 ## 4 Getting started
 
