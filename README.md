@@ -77,7 +77,9 @@ The trim chose code 8 on six of the thirteen trim runs, 9 on five, and 10 and 11
 
 In the same run the block configurations `signoff/support.toml`, `signoff/rrl.toml` and `signoff/gm12.toml` ended in SIGNOFF PASS with their planted faults caught, and `signoff/core.toml` in SIGNOFF OPEN, because the seven edge-charge rows of the mismatch run still miss (10.6 fC and 133 uV worst on tt sample 9, `doc/failures/core_edge_step.rst`). The drawn gm12 is clean in KLayout and Magic DRC and matches its schematic in LVS. The integrator error current rrl_error_current reads 3.74 pA worst (tt sample 5, limit 5 pA).
 
-Three changes closed the precision rows. Each Miller capacitor is split between the NMOS and PMOS cascode sources in the ratio of their gm (`doc/failures/core_edge_step.rst`). Gm4 reads the voltage across Cint with a pair on each plate (`doc/failures/rrl_offset_demodulation.rst`). Gm4 at 16 uS a pair settles the RRL before a range change (`doc/failures/rrl_range_hold.rst`). The divider's slave keeper is built from long devices, so that no state node can flip within one time step (`doc/failures/support_clkgen_keeper_flip.rst`).
+Three changes closed the precision rows. Each Miller capacitor is split between the NMOS and PMOS cascode sources in the ratio of their gm (`doc/failures/core_edge_step.rst`). Gm4 reads the voltage across Cint with a pair on each plate (`doc/failures/rrl_offset_demodulation.rst`). Gm4 at 16 uS a pair settles the RRL before a range change (`doc/failures/rrl_range_hold.rst`).
+
+The divider's slave keeper is built from long devices, so that no state node of the divider can flip within one time step, and every transient bench runs at the default reltol with no slipped chopper period (`doc/failures/support_clkgen_keeper_flip.rst`).
 
 `doc/ripple_fold_tt.png` and `doc/ripple_fold_tt_after.png` show the folded RRL-on output of two tt samples of the first cut and of the design of commit 6a519bd. The crossings of every block's shortest bench were met on the cells of commit 0ece907 (`doc/crossings.rst`). The output of the func bench at tt is shown in `doc/func_tt.png`, and the drawn gm12 in `doc/gm12_layout.png`.
 
