@@ -40,7 +40,7 @@ The digital inputs are AVDD-level CMOS and may change at any time.
 
 ## 3 Results
 
-Every figure below comes from one run, the clean-clone `.ci/run` of commit 557c994 (37 minutes of wall time, 253 ngspice CPU-minutes on 8 cores). In every bench gm12 is simulated from its capacitance-only extraction and every other block from its schematic with estimated junction areas, wire loads, wells and MIM bottom plates. Mismatch rows hold ten fixed-seed samples. Every transient bench runs at the default reltol and a 200 ns largest step, which agrees within 0.5 uV with reltol 1e-5 on the ripple of the smallest-offset sample (`doc/ripple_tolerance.rst`).
+Every figure below comes from one run, the clean-clone `.ci/run` of commit 7a570ea (38 minutes of wall time, 262 ngspice CPU-minutes on 8 cores). The same run of commit 557c994, with the same cells and benches, gave the same figures. In every bench gm12 is simulated from its capacitance-only extraction and every other block from its schematic with estimated junction areas, wire loads, wells and MIM bottom plates. Mismatch rows hold ten fixed-seed samples. Every transient bench runs at the default reltol and a 200 ns largest step, which agrees within 0.5 uV with reltol 1e-5 on the ripple of the smallest-offset sample (`doc/ripple_tolerance.rst`).
 
 The specification's rows gave the following at each corner.
 
