@@ -6,11 +6,10 @@ PYTHON  ?= python3
 VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-CONFIGS := vasel core support rrl
 CORNER  ?= tt
 BENCH   ?= func
 
-.PHONY: all setup gmid func sim test pytest signoff pending crossings ripple-tolerance clean
+.PHONY: all setup gmid func sim test pytest signoff pending crossings ripple-tolerance trim clean
 
 all: test
 
@@ -57,7 +56,6 @@ sim: setup
 # simulates its extraction in place of the schematic.
 
 GDS := build/gds/gm12.gds
-CONFIGS += gm12
 
 .PHONY: gds layout-png
 
@@ -75,18 +73,30 @@ func sim signoff crossings pytest: $(GDS)
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: pytest pending signoff
+test: pytest model-check pending signoff
 
 pytest: setup gmid
 	python3 -m pytest -q tests
 
-# The configurations run one after another, because each signoff run already
-# uses every core and more ngspice processes than cores only stretch the runs.
+# The amplifier's configuration runs first on every core. The block
+# configurations then run in two streams that share the cores, the rrl on five
+# and the others one after another on three, because each block configuration
+# alone leaves most cores idle in its last wave. Each stream keeps its log,
+# which is printed once both have ended.
 signoff: setup gmid
-	@set -u; status=0; for config in $(CONFIGS); do \
-	  echo "=== signoff run signoff/$$config.toml"; \
-	  signoff run signoff/$$config.toml || status=1; \
-	done; exit $$status
+	@set -u; status=0; mkdir -p build/logs; \
+	echo "=== signoff run signoff/vasel.toml"; \
+	signoff run signoff/vasel.toml || status=1; \
+	signoff run -j 5 signoff/rrl.toml > build/logs/signoff_rrl.log 2>&1 & rrl=$$!; \
+	( failed=0; for config in core support gm12; do \
+	    echo "=== signoff run signoff/$$config.toml"; \
+	    signoff run -j 3 signoff/$$config.toml || failed=1; \
+	  done; exit $$failed ) > build/logs/signoff_blocks.log 2>&1 & blocks=$$!; \
+	wait $$blocks || status=1; \
+	wait $$rrl || status=1; \
+	cat build/logs/signoff_blocks.log; \
+	echo "=== signoff run signoff/rrl.toml"; cat build/logs/signoff_rrl.log; \
+	exit $$status
 
 # -----------------------------------------------------------------------------
 # Crossings, outside CI
@@ -121,9 +131,56 @@ ripple-tolerance: setup
 	@test -n "$(RUN)" || { echo "make ripple-tolerance needs RUN=<ripple run folder>" >&2; exit 1; }
 	python3 -m vasel.tolerance $(RUN) build/tolerance --reltol 1e-4 --reltol 1e-5 --step 50n
 
+# -----------------------------------------------------------------------------
+# Real-number model
+# -----------------------------------------------------------------------------
+# The self-checking testbench on the typical parameter file, compiled and run
+# in build/model. The package params.sv must come first.
+
+MODEL_SOURCES := model/params.sv $(filter-out model/params.sv model/tb_%.sv,$(sort $(wildcard model/*.sv)))
+
+.PHONY: model-check
+
+model-check: build/model/tb_check.vvp
+	cd build/model && vvp -n tb_check.vvp +params=$(CURDIR)/tests/cases/model_typical.params
+
+build/model/tb_check.vvp: $(MODEL_SOURCES) model/tb_check.sv
+	@mkdir -p build/model
+	iverilog -g2012 -s tb_check -o $@ $^
+
 pending:
 	@echo "=== signoff/pending"
 	@cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Trim of one sample, outside CI
+# -----------------------------------------------------------------------------
+# The trim of one sample at tt (SAMPLE 0 for the nominal sample, 1 to 10 for
+# the mismatch samples of the signoff run) from its two bridge points in each
+# range, with the header and netlist that signoff writes for that sample.
+
+SAMPLE   ?= 0
+TRIM_DIR ?= build/trim/sample_$(SAMPLE)
+
+trim: setup $(GDS)
+	python3 -m vasel.trim sample $(SAMPLE) --out $(TRIM_DIR) -j 2
+
+# -----------------------------------------------------------------------------
+# Model records, outside CI
+# -----------------------------------------------------------------------------
+# Bridge sweeps in both ranges at every trim code and output spectra with the
+# RRL on and off, on the model with the parameters of one tt sample. The block
+# runs and the model runs use JOBS cores, 3 unless JOBS is given on the
+# command line, and the plots go to doc/.
+
+RECORDS_DIR ?= build/records/sample_$(SAMPLE)
+
+.PHONY: model-records
+
+model-records: JOBS := 3
+model-records: setup $(GDS)
+	python3 -m vasel.records $(SAMPLE) --out $(RECORDS_DIR) -j $(JOBS) --plots doc \
+	  --command "make model-records SAMPLE=$(SAMPLE)"
 
 clean:
 	rm -rf build

@@ -58,8 +58,14 @@ The findings are listed in the order in which they were raised.
        the transistors'.
      - high
      - The model carries I_e, Gm3's finite gain, the CH2N and CH2P edge
-       charge and the main loop gain at fch from block benches.
-     - *not built*: the model and its row ``model_ripple``
+       charge and the main loop gain at fch from block benches. The bench
+       measures the edge charge with the chopped offset nulled, and leaves
+       I_e at zero, because its run at reltol 1e-6 costs 5 CPU-minutes a
+       sample.
+     - ``model_ripple`` on the model bench: RRL off within 0.05 dB, RRL on
+       missed by 5.3 to 14.9 dB after three attempts, pending
+       (``doc/failures/model_ripple_rrl_on.rst``). ``model_rrl_settling``
+       and its fault ``sense_capacitor_small``
    * - R5
      - One trim code could not absorb the spread between the ranges (G80/G16
        ratio, Gm2 common mode in a shared well, compression).

@@ -81,3 +81,29 @@ Setting         Time points      Analysis time (s)
 The ripple bench runs ten samples at each of three corners, so the setting
 saves about 220 CPU-minutes in a whole run of the vasel configuration
 against reltol 1e-4.
+
+5 Other samples
+---------------
+
+The rule was checked on the smallest-offset sample alone, and it does not
+hold on every sample. The model bench's transistor run (range 80, RRL on from
+50 us, read before 0.675 ms) was repeated at reltol 1e-5 and a 50 ns step on
+four tt samples of the CI headers of commit 6c81ed3. At the default reltol
+the period means of the RRL-on output wander by 1 to 7 uV from one period to
+the next, which a one-period window reads as a 40 kHz line. At reltol 1e-5
+the one-period and four-period figures agree within 0.01 uV.
+
+======  ===========================  ==============================  =====================
+Sample  Ripple bench, one period     Default reltol, four periods    1e-5, 50 ns, both
+======  ===========================  ==============================  =====================
+1       3.40 uV                      2.49 uV                         2.98 uV
+2       16.01 uV                     9.20 uV                         6.94 uV
+3       0.72 uV                      0.88 uV                         0.52 uV
+4       4.66 uV                      4.76 uV                         2.31 uV
+======  ===========================  ==============================  =====================
+
+The RRL-off lines of the same runs agree within 0.3 uV in 5700 to 15900 uV.
+The ripple bench's one-period figure is the larger on all four samples, so
+the ripple_reduction rows, which divide by it, read low on them. The
+model bench reads both its runs over four periods. Each tight run took 450
+to 560 s on one core.

@@ -74,6 +74,104 @@ def fold_plot(runs, target, run="", gain=80):
     save(figure, target, title, run)
 
 
+def loop_plot(folder, target, run=""):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    data = measure.read_vectors(pathlib.Path(folder) / "loop.txt")
+    for name in ("frequency", "tr", "ti"):
+        if name not in data:
+            raise MeasurementError(f"loop.txt lacks {name}")
+    loop = data["tr"] + 1j * data["ti"]
+    figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    axes[0].semilogx(data["frequency"], 20 * np.log10(np.abs(loop)), color="black", linewidth=0.8)
+    axes[0].axhline(0, color="grey", linewidth=0.5)
+    axes[0].set_ylabel("Loop gain (dB)")
+    axes[1].semilogx(data["frequency"], np.degrees(np.unwrap(np.angle(loop))), color="black", linewidth=0.8)
+    axes[1].set_ylabel("Phase (deg)")
+    axes[1].set_xlabel("Frequency (Hz)")
+    for axis in axes:
+        axis.grid(True, which="both", linewidth=0.3)
+    save(figure, target, "Main loop gain at gain 16, 20 pF per output, CLK held, RRL off (schematic with gm12 extracted, tt)", run)
+
+
+def startup_plot(folder, target, run=""):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = pathlib.Path(folder)
+    figure, axes = plt.subplots(2, 1, figsize=(7, 5))
+    for axis, name, label in ((axes[0], "startup_fast.txt", "AVDD ramp of 1 us"),
+                              (axes[1], "startup_slow.txt", "AVDD ramp of 1 ms")):
+        data = measure.read_vectors(folder / name)
+        for column in ("ibias", "outcm", "gm3out", "gm3in"):
+            if column not in data:
+                raise MeasurementError(f"{name} lacks {column}")
+        t = data["time"] * 1e6
+        final = data["ibias"][-1]
+        if final == 0:
+            raise MeasurementError(f"{name} ends with no bias current")
+        axis.plot(t, data["ibias"] / final, linewidth=0.8, label="bias current over its final value")
+        axis.plot(t, data["outcm"], linewidth=0.8, label="output CM (V)")
+        axis.plot(t, data["gm3out"], linewidth=0.8, label="Gm3 output CM (V)")
+        axis.plot(t, data["gm3in"], linewidth=0.8, label="Gm3 input CM (V)")
+        axis.set_title(label, fontsize=8)
+        axis.set_xlabel("Time (us)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=7, loc="lower right")
+    save(figure, target, "Start-up with CLK running and the RRL enabled (schematic with gm12 extracted, tt)", run)
+
+
+NOISE_FREQUENCIES = (1e3, 2e3, 5e3, 10e3, 20e3, 50e3, 100e3)
+
+
+def noise_plot(folder, target, run=""):
+    """Corrected input-referred density at several frequencies, from the noise bench's own files."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    from vasel import noise
+    from vasel.spice import SimulationError
+
+    folder = pathlib.Path(folder).resolve()
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    circuit_path = pathlib.Path("benches/noise.cir").resolve()
+    for path in (header, netlist, circuit_path):
+        if not path.is_file():
+            raise MeasurementError(f"missing {path}")
+    circuit = circuit_path.read_text().replace("$ROOT", str(pathlib.Path.cwd().resolve()))
+    temperature = None
+    for line in header.read_text().splitlines():
+        if line.lower().startswith(".temp"):
+            temperature = float(line.split()[1])
+    if temperature is None:
+        raise MeasurementError(f"{header} sets no temperature")
+    raw, corrected = [], []
+    for frequency in NOISE_FREQUENCIES:
+        try:
+            result = noise.analyse(circuit, f".include {header}\n.include {netlist}", "v(outp,outn)", "vin",
+                                   frequency, temperature, folder / "curve" / f"f{frequency:g}")
+        except SimulationError as error:
+            raise MeasurementError(str(error)) from error
+        raw.append(result["raw"] * 1e9)
+        corrected.append(result["corrected"] * 1e9)
+        print(f"{frequency:8g} Hz  raw {raw[-1]:7.2f}  corrected {corrected[-1]:7.2f} nV/rtHz")
+
+    figure, axis = plt.subplots(figsize=(7, 4))
+    axis.loglog(NOISE_FREQUENCIES, corrected, "o-", color="black", linewidth=0.8, label="switch channels as 4kT/Ron")
+    axis.loglog(NOISE_FREQUENCIES, raw, "x:", color="grey", linewidth=0.8, label="raw .noise")
+    axis.axhline(30, color="red", linewidth=0.5, linestyle="--", label="30 nV/rtHz")
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("Input noise (nV/rtHz)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    save(figure, target, "Input-referred noise at gain 80, .noise estimate with the choppers held (schematic with gm12 extracted, tt)", run)
+
+
 def labelled(text):
     label, separator, folder = text.partition("=")
     if not separator or not label or not folder:
@@ -93,10 +191,19 @@ def main(argv=None):
     folded.add_argument("runs", nargs="+", type=labelled, help="LABEL=FOLDER of a ripple run")
     folded.add_argument("--gain", type=int, choices=[80, 16], default=80)
     folded.add_argument("--run", default="", help="the runs that made the waveforms, for the title")
+    for kind, text in (("loop", "the loop bench's loop gain"), ("startup", "the startup bench's waveforms"),
+                       ("noise", "the noise estimate at several frequencies")):
+        one = kinds.add_parser(kind, help=text)
+        one.add_argument("folder")
+        one.add_argument("target")
+        one.add_argument("--run", default="", help="the run behind the plot, for the title")
     arguments = parser.parse_args(argv)
     try:
         if arguments.kind == "func":
             func_plot(arguments.folder, arguments.target, arguments.run)
+        elif arguments.kind in ("loop", "startup", "noise"):
+            {"loop": loop_plot, "startup": startup_plot, "noise": noise_plot}[arguments.kind](
+                arguments.folder, arguments.target, arguments.run)
         else:
             fold_plot(arguments.runs, arguments.target, arguments.run, arguments.gain)
     except MeasurementError as error:

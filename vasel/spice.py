@@ -137,3 +137,16 @@ def read_figures(text):
         except (ValueError, IndexError):
             continue
     return figures
+
+
+def signoff_files():
+    """Header, netlist and run folder that signoff gives a command bench."""
+    try:
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        work = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    except KeyError as error:
+        raise SimulationError(f"signoff environment incomplete ({error})") from error
+    if not header.is_file() or not netlist.is_file():
+        raise SimulationError("the signoff header or netlist is missing")
+    return header, netlist, work

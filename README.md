@@ -59,7 +59,7 @@ The specification's rows gave the following at each corner.
 | pm_cmfb: output common-mode loop (deg) | 50 min | 90.18 | 90.17 | 90.86 | met |
 | startup: bias within 5% after AVDD ramps of 1 us and 1 ms (us) | 50 max | 1.64 | 2.10 | 1.38 | met |
 | idd: supply current, whole chopper periods (uA) | 300 max | 166.8 | | | met |
-| model_ripple: model against transistors (dB) | 3 max | | | | open, the model is not built |
+| model_ripple: model against transistors, worse of RRL off and on, four samples (dB) | 3 max | 14.92 (sample 1) | | | missed, pending after three attempts; RRL off within 0.05 dB |
 
 The trim chose code 8 on six of the thirteen trim runs, 9 on five, and 10 and 11 on one each. Over the thirty ripple runs the 40 kHz ripple at gain 80 is 0.72 to 36.96 uV with the RRL on (the largest on ff_hot sample 8) and 871 to 22717 uV with it off. The project's own rows in `signoff/vasel.toml` gave the following.
 
@@ -83,18 +83,50 @@ The divider's slave keeper is built from long devices, so that no state node of 
 
 `doc/ripple_fold_tt.png` and `doc/ripple_fold_tt_after.png` show the folded RRL-on output of two tt samples of the first cut and of the design of commit 6a519bd. The crossings of every block's shortest bench were met on the cells of commit 0ece907 (`doc/crossings.rst`). The output of the func bench at tt is shown in `doc/func_tt.png`, and the drawn gm12 in `doc/gm12_layout.png`.
 
-## 4 Getting started
+## 4 Trim procedure
+
+The gain is trimmed once for each part, at 27 C and 3.3 V, through the four TRIM pins. With code 8 applied, the bridge is set to -FS, 0 and +FS in each range (±24.3 mV at gain 80, ±60 mV at gain 16), and the differential output is averaged over the last two chopper periods of each point. The zero point takes no part in the choice. The gain of a range is the output difference over the input difference, so the output offset drops out of it. The chosen code is the one whose designed step of 0.2% leaves the smaller error in the worse of the two ranges, and a tie goes to the code nearer 8. The code is then held at every corner. The trim bench of `signoff/vasel.toml` runs this procedure on the nominal sample at every corner and on the ten mismatch samples at tt, and then measures the span at -FS, 0 and +FS at the corner with the code held. At tt the trim runs are the conditions of the corner, so where the code is 8 they are also the span runs. The gain error rows of section 3 hold that measurement.
+
+`make trim SAMPLE=N` runs the procedure alone on one sample at tt and prints what the chosen code leaves. SAMPLE 0 is the nominal sample, with mismatch off, and 1 to 10 are the mismatch samples that signoff runs as tt_sample_1 to tt_sample_10 (`.option seed=N` with MC_MM_SWITCH=1). The header (models, seed and corner) and the netlist are written by `signoff sim` for that sample through a bench (trim_setup) that only reads them, so the two trim simulations run on the circuit and sample of the signoff run, with gm12 from its extraction and every other cell from its schematic. The two ranges are simulated at the same time on two cores, in `build/trim/sample_N` (or TRIM_DIR). The command exits non-zero with the reason, and prints no code, when signoff or ngspice fails, when a points file is missing or garbled, when the header is not that of the sample asked for, or when the divider slipped a chopper period.
+
+The printed table holds the following.
+
+| Column | Meaning |
+|---|---|
+| gain, code 8 | differential output at +FS less that at -FS, over 2 FS |
+| -FS, code 8 and +FS, code 8 | error at each bridge point (output over ideal gain times input, less 1), in % |
+| -FS, code N and +FS, code N | the same two errors moved by the designed step to the chosen code N |
+| span, code N | the larger of the two in magnitude, with its sign |
+| trim code | the chosen code N |
+| predicted span error, worse range | the span error of the range in which it is larger |
+
+The point errors contain the output offset, which moves the two points in opposite directions, as well as any compression at one end. The code moves both points together, so the difference between them is what no code can remove. The prediction uses the designed step, not the step of the simulated feedback string, and the trim bench's span run is the measurement.
+
+The example below is `make trim SAMPLE=2` on the cells of commit 6c81ed3 and the three-point trim runs of this tree, which simulated tt sample 2 on the schematic with gm12 extracted in about 2 minutes of wall time on two cores.
+
+```
+    range  gain, code 8  -FS, code 8  +FS, code 8  -FS, code 11  +FS, code 11  span, code 11
+       80      79.56166    -0.4846 %    -0.6113 %     +0.1125 %     -0.0150 %      +0.1125 %
+       16      15.92160    -0.4999 %    -0.4802 %     +0.0971 %     +0.1169 %      +0.1169 %
+
+trim code = 11
+predicted span error, worse range = +0.1169 % (range 16)
+```
+
+Both ranges of this sample are about 0.5% low at code 8, so code 11 is chosen. The two points of range 80 differ by 0.13%, which stays after the trim.
+
+## 5 Getting started
 
 The two commands below do all the set-up on a fresh machine with the kit, ngspice and signoff installed. Each makes a Python environment in `build/venv` and builds the gm/ID tables first.
 
 | Command | What it does |
 |---|---|
 | `make func` | the main job: the func bench at tt (power-up, full scale in both ranges, a range change, RRL on), with a plot of the output in `doc/func_tt.png` |
-| `make test` | the tests: pytest, the pending list, then `signoff run` on every configuration in `signoff/`, one after another |
+| `make test` | the tests: pytest, the model's self-checking testbench, the pending list, then `signoff run` on every configuration in `signoff/` |
 
-While working, `make sim BENCH=ripple CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges (configurations in `crossings/`), and `make ripple-tolerance RUN=<ripple run folder>` runs one ripple run again at reltol 1e-4 and 1e-5 with a 50 ns largest step.
+While working, `make sim BENCH=ripple CORNER=ss_cold` runs one bench at one corner. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges (configurations in `crossings/`), `make ripple-tolerance RUN=<ripple run folder>` runs one ripple run again at reltol 1e-4 and 1e-5 with a 50 ns largest step, `make trim SAMPLE=N` runs the trim of one sample (section 4), `make model-check` runs the model's self-checking testbench in Icarus Verilog, and `make model-records SAMPLE=N` runs the bridge sweeps and output spectra on the model with the parameters of one tt sample (`doc/model_records.rst`).
 
-## 5 Sign-off
+## 6 Sign-off
 
 The project needs the sign-off command `signoff`, installed on the machine, which runs the benches at each corner and mismatch sample and holds every figure to the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which lists every row of the specification not yet met and every part not yet built, each with its reason.
 
@@ -108,7 +140,7 @@ The configurations are the following.
 | `signoff/rrl.toml` | models | block rows of the ripple reduction loop |
 | `signoff/gm12.toml` | analog | the drawn gm12: DRC, LVS, extraction, its transconductance ratio and edge charge, and a layout fault |
 
-## 6 Layout of the repository
+## 7 Layout of the repository
 
 The tree is laid out as follows.
 
@@ -117,7 +149,8 @@ The tree is laid out as follows.
 | `cells/` | one subcircuit a block, and the top cell |
 | `layout/` | the gdstk script that draws gm12 |
 | `benches/` | the specification's benches, the fixture around the amplifier, and block benches in `benches/blocks/` |
-| `vasel/` | gm/ID tables, measurements, the noise estimate and the trim procedure |
+| `model/` | the real-number SystemVerilog model, one module a block, and its testbenches |
+| `vasel/` | gm/ID tables, measurements, the noise estimate, the trim procedure, the model's parameter runs and bench, and the model records |
 | `tests/` | pytest cases, and planted faults in `tests/faults/` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `doc/` | the design review table and notes on design failures |
+| `doc/` | the datasheet, the design review table, records and notes on design failures |
