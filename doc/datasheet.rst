@@ -25,9 +25,8 @@ Every figure below names whether it comes from the schematic (every block
 from its schematic with junction areas, wells, MIM bottom plates and
 estimated wire loads, and gm12 from its capacitance-only extraction), from
 the drawn gm12 alone, or from the model, and the run that made it. Run A is
-the clean-clone CI of commit 6c81ed3 (``.ci/run``, signoff on every
-configuration). Run B is ``signoff sim signoff/vasel.toml model --corner tt``
-and ``model_rrl --corner tt,ss_cold,ff_hot`` on the tree of this datasheet.
+the clean-clone CI of commit 4cbbd3a (``.ci/run``, signoff on every
+configuration, model and model_rrl benches included).
 Run C is ``make model-records SAMPLE=8`` (``doc/model_records.rst``), tt sample 8.
 
 2. Pins
@@ -96,11 +95,12 @@ Range hold after a RANGE edge (ms)                 0.320               0.320    
 (1) ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the noise is an estimate from .noise with the choppers held,
 with the channel term of every fully-on NMOS switch replaced by 4kT/Ron.
-(2) From the model with the block parameters of each corner, run B.
+(2) From the model with the block parameters of each corner, run A.
 
 The model agrees with the transistors on the 40 kHz ripple with the RRL off
-within 0.05 dB on the four tt samples of run B. With the RRL on it misses the
-3 dB of the model row by 5.3 to 14.9 dB (section 9).
+within 0.05 dB on the four tt samples of run A. With the RRL on it reads 0.47
+to 4.03 uV against 0.76 to 7.42 uV, within the 3 dB of the model row on one
+sample and 5.3 to 14.9 dB off on the other three (section 9).
 
 5. Typical curves
 =================
@@ -170,7 +170,7 @@ figures.
 =====================================  =====================================================
 Row                                    Best figure and reason
 =====================================  =====================================================
-model_ripple (3 dB max)                RRL off within 0.05 dB. RRL on 5.3 to 14.9 dB, run B.
+model_ripple (3 dB max)                RRL off within 0.05 dB. RRL on 1.3 to 14.9 dB, run A.
                                        The transistor RRL-on line is not resolved at the
                                        bench tolerance and the error current per sample is
                                        not in the bench (doc/failures/model_ripple_rrl_on.rst)
@@ -178,5 +178,6 @@ core_edge_* (seven block rows)         10.6 fC and 133 uV on tt sample 9 of the 
                                        against 1 fC and 10 uV, after twelve attempts
                                        (doc/failures/core_edge_step.rst)
 ripple_reduction_stretch (45 dB)       37.65 dB worst (stretch, gates nothing)
-CI time                                36 to 38 minutes against the 30-minute aim
+CI time                                41.9 minutes and 292.9 CPU-minutes in run A, over the
+                                       40-minute budget and the 30-minute aim
 =====================================  =====================================================

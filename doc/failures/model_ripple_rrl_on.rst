@@ -6,10 +6,10 @@ Failure
 
 The model row holds the model's 40 kHz output ripple within 3 dB of the
 transistors', worse of RRL off and RRL on, on four samples at every corner.
-With the RRL off the model agrees within 0.05 dB. With the RRL on it misses by
-5.3 to 14.9 dB on the four tt samples (``signoff sim signoff/vasel.toml model
---corner tt -j 4`` on the working tree that followed commit 6c81ed3, schematic
-with gm12 extracted).
+With the RRL off the model agrees within 0.05 dB. With the RRL on it reads
+0.47, 4.03, 0.88 and 1.47 uV on tt samples 1 to 4 against 2.63, 7.42, 0.76
+and 4.19 uV, so the row reads 14.92, 5.29, 1.28 and 9.08 dB (clean-clone CI of
+commit 4cbbd3a, schematic with gm12 extracted).
 
 Mechanism
 ---------
@@ -68,9 +68,11 @@ Attempts
 Samples 1, 2 and 4 come within about 4 dB once both the error current and the
 tight tolerance are in. Sample 3, the largest offset (1.78 mV), reads 3.4 uV
 on the model against 0.5 uV: its two edge steps (13.1 and 2.3 uV at the first
-trial current, 4.5 and 1.1 uV at a trial current near its null) show that the
-step is not linear in the nulling current over 80 nA, which the bench now
-meets by a second run at the null. The bench's error current stays at zero.
+trial current, 4.5 and 1.1 uV at a trial current near its null) showed that
+the step is not linear in the nulling current over 80 nA. The bench now runs
+a second pair of edges at the null when the first trial is more than 30%
+away from it, and sample 3 then reads 0.88 uV against 0.76 uV (1.28 dB) in
+the CI of 4cbbd3a. The bench's error current stays at zero.
 
 Status
 ------

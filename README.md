@@ -40,7 +40,7 @@ The digital inputs are AVDD-level CMOS and may change at any time.
 
 ## 3 Results
 
-Every figure below comes from one run, the clean-clone `.ci/run` of commit 7a570ea (38 minutes of wall time, 262 ngspice CPU-minutes on 8 cores). The same run of commit 557c994, with the same cells and benches, gave the same figures. In every bench gm12 is simulated from its capacitance-only extraction and every other block from its schematic with estimated junction areas, wire loads, wells and MIM bottom plates. Mismatch rows hold ten fixed-seed samples. Every transient bench runs at the default reltol and a 200 ns largest step, which agrees within 0.5 uV with reltol 1e-5 on the ripple of the smallest-offset sample (`doc/ripple_tolerance.rst`).
+Every figure below comes from one run, the clean-clone `.ci/run` of commit 4cbbd3a (41.9 minutes of wall time, 292.9 ngspice CPU-minutes on 8 cores, over the 40-minute budget, see `signoff/pending`). The transistor figures are the same as in the runs of 557c994, 7a570ea and 6c81ed3, which had the same cells. The datasheet is `doc/datasheet.rst`. In every bench gm12 is simulated from its capacitance-only extraction and every other block from its schematic with estimated junction areas, wire loads, wells and MIM bottom plates. Mismatch rows hold ten fixed-seed samples. Every transient bench runs at the default reltol and a 200 ns largest step, which agrees within 0.5 uV with reltol 1e-5 on the ripple of the smallest-offset sample (`doc/ripple_tolerance.rst`).
 
 The specification's rows gave the following at each corner.
 
@@ -59,7 +59,7 @@ The specification's rows gave the following at each corner.
 | pm_cmfb: output common-mode loop (deg) | 50 min | 90.18 | 90.17 | 90.86 | met |
 | startup: bias within 5% after AVDD ramps of 1 us and 1 ms (us) | 50 max | 1.64 | 2.10 | 1.38 | met |
 | idd: supply current, whole chopper periods (uA) | 300 max | 166.8 | | | met |
-| model_ripple: model against transistors, worse of RRL off and on, four samples (dB) | 3 max | 14.92 (sample 1) | | | missed, pending after three attempts; RRL off within 0.05 dB |
+| model_ripple: model against transistors, worse of RRL off and on, four samples (dB) | 3 max | 14.92 (sample 1) | | | missed on 3 of 4 samples, pending after three attempts; RRL off within 0.05 dB (`doc/failures/model_ripple_rrl_on.rst`) |
 
 The trim chose code 8 on six of the thirteen trim runs, 9 on five, and 10 and 11 on one each. Over the thirty ripple runs the 40 kHz ripple at gain 80 is 0.72 to 36.96 uV with the RRL on (the largest on ff_hot sample 8) and 871 to 22717 uV with it off. The project's own rows in `signoff/vasel.toml` gave the following.
 
@@ -74,8 +74,9 @@ The trim chose code 8 on six of the thirteen trim runs, 9 on five, and 10 and 11
 | clockstop_output: output while CLK stops for 1 ms (V) | 1.94 max | 6.5e-6 | 2.9e-6 | 1.7e-6 | met |
 | clockstop_watchdog: last CHOP edge to the RRL off (us) | 75 max | 36.6 | 47.9 | 29.9 | met |
 | clockstop_restart: Cint voltage before CLK runs again (mV) | 5 max | 1.8e-10 | 1.1e-10 | 1.4e-10 | met |
+| model_rrl_settling: RRL time constant on the model from the corner's block runs (us) | 100 max | 30.7 | 40.6 | 22.8 | met, its fault (Cs at a quarter) caught |
 
-In the same run the block configurations `signoff/support.toml`, `signoff/rrl.toml` and `signoff/gm12.toml` ended in SIGNOFF PASS with their planted faults caught, and `signoff/core.toml` in SIGNOFF OPEN, because the seven edge-charge rows of the mismatch run still miss (10.6 fC and 133 uV worst on tt sample 9, `doc/failures/core_edge_step.rst`). The drawn gm12 is clean in KLayout and Magic DRC and matches its schematic in LVS. The integrator error current rrl_error_current reads 3.74 pA worst (tt sample 5, limit 5 pA).
+The model bench read the 40 kHz ripple with the RRL off within 0.05 dB of the transistors on the four tt samples, and with the RRL on 0.47 to 4.03 uV against 0.76 to 7.42 uV. In the same run the block configurations `signoff/support.toml`, `signoff/rrl.toml` and `signoff/gm12.toml` ended in SIGNOFF PASS with their planted faults caught, and `signoff/core.toml` in SIGNOFF OPEN, because the seven edge-charge rows of the mismatch run still miss (10.6 fC and 133 uV worst on tt sample 9, `doc/failures/core_edge_step.rst`). The drawn gm12 is clean in KLayout and Magic DRC and matches its schematic in LVS. The integrator error current rrl_error_current reads 3.74 pA worst (tt sample 5, limit 5 pA).
 
 Three changes closed the precision rows. Each Miller capacitor is split between the NMOS and PMOS cascode sources in the ratio of their gm (`doc/failures/core_edge_step.rst`). Gm4 reads the voltage across Cint with a pair on each plate (`doc/failures/rrl_offset_demodulation.rst`). Gm4 at 16 uS a pair settles the RRL before a range change (`doc/failures/rrl_range_hold.rst`).
 
