@@ -88,7 +88,7 @@ Bias start-up, 1 us and 1 ms ramps (us)            1.38      1.64      2.10     
 Supply current at 3.3 V, 27 C (uA)                           166.8               300 max
 RRL time constant, model (us) (2)                  22.8      30.7      40.6      100 max
 Integrator error current, rrl block (pA)                               3.74      5 max
-Clock watchdog, last CHOP edge to RRL off (us)     29.9                47.9      75 max
+Clock watchdog, CLK held low to RRL off (us) (3)   29.9                47.9      75 max
 Range hold after a RANGE edge (ms)                 0.320               0.320     0.3 min
 =================================================  ========  ========  ========  ===========
 
@@ -96,6 +96,7 @@ Range hold after a RANGE edge (ms)                 0.320               0.320    
 transient, so the noise is an estimate from .noise with the choppers held,
 with the channel term of every fully-on NMOS switch replaced by 4kT/Ron.
 (2) From the model with the block parameters of each corner, run A.
+(3) CLK is held low 10.5 us after its last rising edge, the last CHOP edge.
 
 The model agrees with the transistors on the 40 kHz ripple with the RRL off
 within 0.05 dB on the four tt samples of run A. With the RRL on it reads 0.47

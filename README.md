@@ -72,9 +72,11 @@ The trim chose code 8 on six of the thirteen trim runs, 9 on five, and 10 and 11
 | startup_gm3_output_cm (us) | 100 max | 60.0 | 68.9 | 50.7 | met |
 | startup_gm3_input_cm (us) | 100 max | 72.9 | 83.5 | 61.7 | met |
 | clockstop_output: output while CLK stops for 1 ms (V) | 1.94 max | 6.5e-6 | 2.9e-6 | 1.7e-6 | met |
-| clockstop_watchdog: last CHOP edge to the RRL off (us) | 75 max | 36.6 | 47.9 | 29.9 | met |
+| clockstop_watchdog: CLK held low to the RRL off (us) | 75 max | 36.6 | 47.9 | 29.9 | met |
 | clockstop_restart: Cint voltage before CLK runs again (mV) | 5 max | 1.8e-10 | 1.1e-10 | 1.4e-10 | met |
 | model_rrl_settling: RRL time constant on the model from the corner's block runs (us) | 100 max | 30.7 | 40.6 | 22.8 | met, its fault (Cs at a quarter) caught |
+
+In the clockstop bench CLK is held low 10.5 us after its last rising edge, the last CHOP edge.
 
 The model bench read the 40 kHz ripple with the RRL off within 0.05 dB of the transistors on the four tt samples, and with the RRL on 0.47 to 4.03 uV against 0.76 to 7.42 uV. In the same run the block configurations `signoff/support.toml`, `signoff/rrl.toml` and `signoff/gm12.toml` ended in SIGNOFF PASS with their planted faults caught, and `signoff/core.toml` in SIGNOFF OPEN, because the seven edge-charge rows of the mismatch run still miss (10.6 fC and 133 uV worst on tt sample 9, `doc/failures/core_edge_step.rst`). The drawn gm12 is clean in KLayout and Magic DRC and matches its schematic in LVS. The integrator error current rrl_error_current reads 3.74 pA worst (tt sample 5, limit 5 pA).
 
