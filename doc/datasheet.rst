@@ -25,7 +25,7 @@ Every figure below names whether it comes from the schematic (every block
 from its schematic with junction areas, wells, MIM bottom plates and
 estimated wire loads, and gm12 from its capacitance-only extraction), from
 the drawn gm12 alone, or from the model, and the run that made it. Run A is
-the clean-clone CI of commit 4cbbd3a (``.ci/run``, signoff on every
+the clean-clone CI of commit dd247b6 (``.ci/run``, signoff on every
 configuration, model and model_rrl benches included).
 Run C is ``make model-records SAMPLE=8`` (``doc/model_records.rst``), tt sample 8.
 
@@ -179,6 +179,6 @@ core_edge_* (seven block rows)         10.6 fC and 133 uV on tt sample 9 of the 
                                        against 1 fC and 10 uV, after twelve attempts
                                        (doc/failures/core_edge_step.rst)
 ripple_reduction_stretch (45 dB)       37.65 dB worst (stretch, gates nothing)
-CI time                                41.9 minutes and 292.9 CPU-minutes in run A, over the
-                                       40-minute budget and the 30-minute aim
+CI time                                47.4 minutes and 326.6 CPU-minutes in run A, over the
+                                       budget of 40 minutes and 300 CPU-minutes
 =====================================  =====================================================

@@ -40,7 +40,7 @@ The digital inputs are AVDD-level CMOS and may change at any time.
 
 ## 3 Results
 
-Every figure below comes from one run, the clean-clone `.ci/run` of commit 4cbbd3a (41.9 minutes of wall time, 292.9 ngspice CPU-minutes on 8 cores, over the 40-minute budget, see `signoff/pending`). The transistor figures are the same as in the runs of 557c994, 7a570ea and 6c81ed3, which had the same cells. The datasheet is `doc/datasheet.rst`. In every bench gm12 is simulated from its capacitance-only extraction and every other block from its schematic with estimated junction areas, wire loads, wells and MIM bottom plates. Mismatch rows hold ten fixed-seed samples. Every transient bench runs at the default reltol and a 200 ns largest step, which agrees within 0.5 uV with reltol 1e-5 on the ripple of the smallest-offset sample (`doc/ripple_tolerance.rst`).
+Every figure below comes from one run, the clean-clone `.ci/run` of commit dd247b6 (47.4 minutes of wall time, 326.6 ngspice CPU-minutes on 8 cores, over the 40-minute and 300 CPU-minute budget, see `signoff/pending`). The figures are the same as in the run of 4cbbd3a, which had the same benches and model, and the transistor figures the same as in the runs of 557c994, 7a570ea and 6c81ed3, which had the same cells. The datasheet is `doc/datasheet.rst`. In every bench gm12 is simulated from its capacitance-only extraction and every other block from its schematic with estimated junction areas, wire loads, wells and MIM bottom plates. Mismatch rows hold ten fixed-seed samples. Every transient bench runs at the default reltol and a 200 ns largest step, which agrees within 0.5 uV with reltol 1e-5 on the ripple of the smallest-offset sample (`doc/ripple_tolerance.rst`).
 
 The specification's rows gave the following at each corner.
 
